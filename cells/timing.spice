@@ -43,12 +43,13 @@ XIP1P pn1 prn RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 as=0.29 ad=0.29 
 XIP2N PRE_N pn1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XIP2P PRE_N pn1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* far end of PRE_N: weak NMOS puts the trip high, so WLEN waits until the precharge is off
+* far end of PRE_N: weak NMOS puts the trip high, so WLEN waits until the precharge is off;
+* prefd is PREF detected (SPICE names are case-blind, so it may not be called pref)
 XIPFN pfn PREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XIPFP pfn PREF RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-XIPF2N pref pfn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XIPF2P pref pfn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XIPF2N prefd pfn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XIPF2P prefd pfn VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * timing replica below its trip, near mid-supply at tt
 XITBN tdet TBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -82,11 +83,11 @@ XISB2P SENSE slb RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 as=0.29 ad=0.
 
 * read wordline enable, ends at SENSE
 XNWRN0 wrn clki nwr_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.063 ad=0.1218 ps=0.3 pd=1.42
-XNWRN1 nwr_0 pref nwr_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.063 ad=0.063 ps=0.3 pd=0.3
+XNWRN1 nwr_0 prefd nwr_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.063 ad=0.063 ps=0.3 pd=0.3
 XNWRN2 nwr_1 RE nwr_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.063 ad=0.063 ps=0.3 pd=0.3
 XNWRN3 nwr_2 slb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.063 ps=1.42 pd=0.3
 XNWRP0 wrn clki VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XNWRP1 wrn pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNWRP1 wrn prefd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XNWRP2 wrn RE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XNWRP3 wrn slb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -96,10 +97,10 @@ XIWRP WLENR wrn RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 as=0.29 ad=0.2
 
 * write wordline enable, ends at CLK fall
 XNWWN0 wwn clki nww_0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.063 ad=0.1218 ps=0.3 pd=1.42
-XNWWN1 nww_0 pref nww_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.063 ad=0.063 ps=0.3 pd=0.3
+XNWWN1 nww_0 prefd nww_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.063 ad=0.063 ps=0.3 pd=0.3
 XNWWN2 nww_1 WE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.063 ps=1.42 pd=0.3
 XNWWP0 wwn clki VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XNWWP1 wwn pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XNWWP1 wwn prefd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XNWWP2 wwn WE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 XIWWN WLENW wwn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
@@ -107,6 +108,6 @@ XIWWP WLENW wwn RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 as=0.29 ad=0.2
 
 * internal wiring
 Cclki clki VSS {cwire*2f}
-Cpref pref VSS {cwire*2f}
+Cpref prefd VSS {cwire*2f}
 Csl sl VSS {cwire*1f}
 .ends timing

@@ -1,0 +1,46 @@
+# suilowram: build, benches and tests
+#   make          builds the controller and runs the macro at the typical corner, printing its figures
+#   make test     everything CI runs: builds from source, the project's own tests, signoff run on
+#                 each configuration in signoff/, then the pending list
+#   make tables   the device tables in char/tables (slow; not part of CI)
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all deps macro test test-py signoff-run pending clean
+
+all: macro
+
+include char/tables.mk
+include rtl/rtl.mk
+
+# Python packages the tests and the layout scripts import
+deps:
+	$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q pytest
+	$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install -q numpy
+
+# generated netlists and decks are rebuilt and must equal the committed ones
+generated:
+	$(PYTHON) tools/core_gen.py | diff -u cells/core.spice -
+
+macro: deps rtl generated
+	$(SIGNOFF) sim signoff/sram.toml macro --corner tt
+
+test-py: deps
+	$(PYTHON) -m pytest -q tests char/test_tables.py
+
+signoff-run: rtl
+	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; exit $$status
+
+pending:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+test: deps rtl generated test-py test-rtl
+	@status=0; $(MAKE) --no-print-directory signoff-run || status=1; \
+	  $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build spec

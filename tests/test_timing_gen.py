@@ -1,0 +1,198 @@
+"""Tests of benches/timing_gen.py: the deck is current, and its measures, run in ngspice on a
+stand-in core of PWL sources, give the known answers."""
+
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import timing_gen  # noqa: E402
+from corestim import cycle_rise_ns  # noqa: E402
+
+VDD = 0.6
+VDDD = 1.8
+HALF = 2000.0
+EDGE = 0.2
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.3f}n {v:g}" for t, v in points) + ")"
+
+
+def pulses(spans, high):
+    """0 to high and back with 0.2 ns edges, at absolute times (ns)."""
+    points = [(0.0, 0.0)]
+    for t_up, t_down in spans:
+        points += [(t_up, 0.0), (t_up + EDGE, high), (t_down, high), (t_down + EDGE, 0.0)]
+    return pwl(points)
+
+
+def fake_deck(cycles, glitches, q_words):
+    """A deck with the bench's .control and PWL sources in place of the core. cycles[k] gives,
+    in ns from CLK rise k (up) or CLK fall k (down), each access's edges; glitches maps a write
+    wordline to (start, end, level); q_words gives the word on uq at each read's CLK fall."""
+    rise = [cycle_rise_ns(k) for k in range(len(timing_gen.SEQUENCE))]
+    fall = [t + HALF for t in rise]
+    nodes = {}
+
+    def add(node, t_up, t_down):
+        nodes.setdefault(node, []).append((t_up, t_down))
+
+    for k, c in enumerate(cycles):
+        r, f = rise[k], fall[k]
+        add("pre_n", r + c.get("pre_up", 10.0), f + c.get("pre_down", 50.0))
+        if "kind" not in c:
+            continue
+        wl = ("wwl" if c["kind"] == "w" else "rwl") + str(c["row"])
+        down = f if c["kind"] == "w" else r
+        if c.get("wlen") is not None:
+            add("wlenw" if c["kind"] == "w" else "wlenr", r + c["wlen"], down + c["wl_down"])
+        add(wl, r + c["wl_up"], down + c["wl_down"])
+        add("rwld", r + c["dw_up"], down + c["dw_down"])
+        if c["kind"] == "r":
+            add("sense", r + c["sense"], f + 60.0)
+
+    lines = ["stand-in core for the timing bench's measures", ".param vdd=0.6 vddd=1.8",
+             ".csparam vddc={vdd}", ".csparam vdddc={vddd}"]
+    clock = [(0.0, 0.0)]
+    for r, f in zip(rise, fall):
+        clock += [(r, 0.0), (r + 1.0, VDDD), (f, VDDD), (f + 1.0, 0.0)]
+    lines.append("VCLK p_clk 0 " + pwl(clock))
+    lines.append(".subckt fakecore vss")
+    names = ["pre_n", "wlenw", "wlenr", "sense", "rwld", "rwl0", "rwl5"] + \
+        [f"wwl{r}" for r in range(16)]
+    for n in names:
+        if n in glitches:
+            t_a, t_b, level = glitches[n]
+            pts = [(0.0, 0.0)]
+            spans = sorted([(a, b, VDD) for a, b in nodes.get(n, [])] + [(t_a, t_b, level)])
+            for t_up, t_down, lv in spans:
+                pts += [(t_up, 0.0), (t_up + EDGE, lv), (t_down, lv), (t_down + EDGE, 0.0)]
+            lines.append(f"V{n} {n} vss " + pwl(pts))
+        elif n in nodes:
+            lines.append(f"V{n} {n} vss " + pulses(nodes[n], VDD))
+        else:
+            lines.append(f"V{n} {n} vss 0")
+    lines.append(".ends fakecore")
+    lines.append("XCORE 0 fakecore")
+    reads = [k for k, c in enumerate(cycles) if c.get("kind") == "r"]
+    for i in range(16):
+        pts = [(0.0, 0.0)]
+        level = 0.0
+        for k in reads:
+            new = VDDD * ((q_words[k] >> i) & 1)
+            t = rise[k] + 600.0
+            pts += [(t, level), (t + 1.0, new)]
+            level = new
+        lines.append(f"VQ{i} uq{i} 0 " + pwl(pts))
+    return "\n".join(lines) + "\n" + timing_gen.control(timing_gen.SEQUENCE) + ".end\n"
+
+
+def run(tmp_path, deck):
+    path = tmp_path / "fake.sp"
+    path.write_text(deck)
+    res = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
+                         timeout=120, cwd=tmp_path)
+    out = res.stdout + res.stderr
+    figures = {}
+    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", out, re.M):
+        figures[m.group(1)] = float(m.group(2))
+    return out, figures
+
+
+# case A: worst WLEN and SENSE in the second access of each kind, PRE_N falls 7.16 ns into the
+# tail of WWL0 (cycle 0), RWL5 rises 3.16 ns before PRE_N is at 90% (cycle 3), WWL5 glitches to
+# 0.1 V during the row-0 write, and bit 3 of the row-5 read is wrong
+CASE_A = [
+    {"kind": "w", "row": 0, "wlen": 40, "wl_up": 45, "wl_down": 57, "dw_up": 45, "dw_down": 30},
+    {"kind": "w", "row": 5, "wlen": 60, "wl_up": 65, "wl_down": 20, "dw_up": 65, "dw_down": 30},
+    {"kind": "r", "row": 0, "wlen": 30, "wl_up": 35, "wl_down": 510, "dw_up": 35,
+     "dw_down": 520, "sense": 400},
+    {"kind": "r", "row": 5, "wlen": 50, "wl_up": 7, "wl_down": 510, "dw_up": 55,
+     "dw_down": 520, "sense": 420},
+    {},
+]
+GLITCH_A = {"wwl5": (cycle_rise_ns(0) + HALF + 2, cycle_rise_ns(0) + HALF + 10, 0.1)}
+Q_A = {2: 0xAAAA, 3: 0x5555 ^ 0x0008}
+
+# case B: the worst WLEN, SENSE and smallest gap in the first access of each kind instead, no
+# overlap, WWL0 glitches to 50 mV during the row-5 write, every bit right
+CASE_B = [
+    {"kind": "w", "row": 0, "wlen": 70, "wl_up": 75, "wl_down": 20, "dw_up": 75, "dw_down": 30,
+     "pre_down": 60},
+    {"kind": "w", "row": 5, "wlen": 40, "wl_up": 45, "wl_down": 20, "dw_up": 45, "dw_down": 25,
+     "pre_down": 37},
+    {"kind": "r", "row": 0, "wlen": 30, "wl_up": 35, "wl_down": 510, "dw_up": 35,
+     "dw_down": 520, "sense": 450},
+    {"kind": "r", "row": 5, "wlen": 50, "wl_up": 55, "wl_down": 510, "dw_up": 55,
+     "dw_down": 520, "sense": 420},
+    {},
+]
+GLITCH_B = {"wwl0": (cycle_rise_ns(1) + HALF + 2, cycle_rise_ns(1) + HALF + 10, 0.05)}
+Q_B = {2: 0xAAAA, 3: 0x5555}
+
+FIGURES = ["clk_wlen_ns", "overlap_ns", "pre_wl_gap_ns", "pre_wl_rise_gap_ns",
+           "wwl_peak_unsel_pct", "timing_errors", "sense_ns"]
+
+
+def test_deck_is_current():
+    with open(os.path.join(ROOT, "benches", "timing.sp")) as f:
+        assert f.read() == timing_gen.deck()
+
+
+def test_accesses_expect_last_written_word():
+    acc = timing_gen.accesses(timing_gen.SEQUENCE)
+    assert acc == [(0, "w", 0, 0xAAAA), (1, "w", 5, 0x5555), (2, "r", 0, 0xAAAA),
+                   (3, "r", 5, 0x5555)]
+    with pytest.raises(ValueError):
+        timing_gen.accesses([{"a": 3, "re": 1}])
+
+
+def test_unselected_windows_leave_out_own_write():
+    win = timing_gen.unselected_windows(timing_gen.SEQUENCE)
+    assert win[0] == [(timing_gen.T0_NS, cycle_rise_ns(0)), (cycle_rise_ns(1), 25000.0)]
+    assert win[5] == [(timing_gen.T0_NS, cycle_rise_ns(1)), (cycle_rise_ns(2), 25000.0)]
+    assert win[7] == [(timing_gen.T0_NS, 25000.0)]
+
+
+def test_case_a(tmp_path):
+    out, fig = run(tmp_path, fake_deck(CASE_A, GLITCH_A, Q_A))
+    assert "Error" not in out, out
+    # CLK at 50% 0.5 ns into its 1 ns edge, WLEN 0.1 ns into its 0.2 ns edge
+    assert fig["clk_wlen_ns"] == pytest.approx(59.6, abs=0.05)
+    assert fig["sense_ns"] == pytest.approx(419.6, abs=0.05)
+    # 57.18 - 50.02 after the fall, 10.18 - 7.02 at the rise
+    assert fig["pre_wl_gap_ns"] == pytest.approx(-7.16, abs=0.05)
+    assert fig["pre_wl_rise_gap_ns"] == pytest.approx(-3.16, abs=0.05)
+    assert fig["overlap_ns"] == pytest.approx(10.32, abs=1.0)
+    assert fig["wwl_peak_unsel_pct"] == pytest.approx(100 * 0.1 / 0.6, abs=0.1)
+    assert fig["timing_errors"] == 1
+
+
+def test_case_b(tmp_path):
+    out, fig = run(tmp_path, fake_deck(CASE_B, GLITCH_B, Q_B))
+    assert "Error" not in out, out
+    assert fig["clk_wlen_ns"] == pytest.approx(69.6, abs=0.05)
+    assert fig["sense_ns"] == pytest.approx(449.6, abs=0.05)
+    # cycle 1: PRE_N at 90% 37.02 ns after CLK fall, RWLD at 10% 25.18 ns after it
+    assert fig["pre_wl_gap_ns"] == pytest.approx(11.84, abs=0.05)
+    # cycle 2: RWL0 and RWLD at 10% 35.02 ns after CLK rise, PRE_N at 90% 10.18 ns after it
+    assert fig["pre_wl_rise_gap_ns"] == pytest.approx(24.84, abs=0.05)
+    assert fig["overlap_ns"] == 0
+    # WWL0's own write (cycle 0) at full VDD is not counted, its glitch in cycle 1 is
+    assert fig["wwl_peak_unsel_pct"] == pytest.approx(100 * 0.05 / 0.6, abs=0.1)
+    assert fig["timing_errors"] == 0
+
+
+def test_missing_edge_prints_no_figure(tmp_path):
+    cycles = [dict(c) for c in CASE_B]
+    cycles[1]["wlen"] = None
+    out, fig = run(tmp_path, fake_deck(cycles, GLITCH_B, Q_B))
+    assert "Error" in out
+    for name in FIGURES:
+        assert name not in fig

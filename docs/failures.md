@@ -1,0 +1,100 @@
+# Design failures
+
+Each failure met while designing: symptom, cause, fix, and the run that showed it. Runs are
+schematic-level ngspice runs unless a note says otherwise; "unit bench" runs used the decks in
+benches/unit_*.sp through a development configuration of `signoff sim`.
+
+## 1. Kit cells on the 0.55 V core never capture
+- Symptom: sky130_fd_sc_hd__dfxtp_1 at 0.55 V did not capture within a 4 us period at ss, sf and
+  fs cold; its inverter's edges took microseconds.
+- Cause: the kit's cells pull up with pfet_01v8_hvt, 0.08 to 0.17 nA/um near 0.55 V cold.
+- Fix: the controller and user port sit on VDDD (design review R7); the core is hand-made.
+- Run: `make tables` (char/tables/kitcells.csv, docs/device-tables.md).
+
+## 2. Input latch and decoder too slow at sf_cold
+- Symptom: the inlatch took over 1 us to open, and 1.2 us to follow a falling input, at sf_cold;
+  rowdec's SEL came 765 ns after its input.
+- Cause: pull-ups in pfet_01v8 at minimum length give 6.9 nA/um at sf_cold (1.75 at L 0.18).
+- Fix: pull-ups in pfet_01v8_lvt at L 1 (36 nA/um at sf_cold, 2.1 nA/um off at ff_hot).
+- Run: benches/unit_inlatch.sp and benches/unit_rowdec.sp at sf_cold.
+
+## 3. Write driver's line fell too slowly at fs_cold
+- Symptom: the pulled-down write bitline took over 86 ns to reach 10% at fs_cold with W = 2.
+- Cause: the slow NMOS of fs against the bitline and the cells' pull-ups.
+- Fix: the series stack at W = 3 in nfet_01v8_lvt L 0.35.
+- Run: benches/unit_wdrv.sp at fs_cold.
+
+## 4. RVDD sagged during reads
+- Symptom: with a 10 um header, RVDD dropped 2.6% on average at sf_cold while 18 bitlines
+  recharged.
+- Cause: header too narrow for the bitline recharge, no local charge store.
+- Fix: 20 um header (4 x 5 um pfet_01v8_lvt) and a 4 pF kit MIM decap on RVDD.
+- Run: benches/unit_rvdd.sp at sf_cold.
+
+## 5. Dummy row did not track the rows
+- Symptom: RWLD rose 16% ahead of the real rows at fs_cold, and fell 10 ns before them with a
+  pull-down twice as wide.
+- Cause: the dummy row's NOR2 had single devices where a row driver has a series pair, and its
+  last stage was sized apart from the rows'.
+- Fix: each NOR2 pull-down branch is the row driver's series pair with its select device held on,
+  and the last stage pulls down as the row driver does, so RWLD falls after the rows.
+- Run: benches/unit_dummyrow.sp at fs_cold.
+
+## 6. Deck measurements went stale
+- Symptom: a loop of alterparam, reset and tran printed the same figures for every trim code, and
+  `.meas ... param=` lines outside .control failed on sign-off's second evaluation.
+- Cause: after reset, meas results of the earlier run stay under the same names (tran1.NAME), and
+  a failed measure keeps its old value.
+- Fix: one deck (or one circuit copy) per case; every measure inside .control; no reused names.
+- Run: early window sweeps on the read slice at tt (their results were discarded).
+
+## 7. Write does not settle at ss_cold and sf_cold
+- Symptom: the cell flips within 11 ns at tt but settles to within 10% of the rails only after
+  388 ns at ss_cold and 819 ns at sf_cold (limit 200 ns); tt 29 ns, ff_hot 6.5, fs_cold 65.
+- Cause: the cell's pull-up (pfet_01v8 0.42/0.15) gives about 2.9 nA at sf_cold: the last 10% of
+  the rising node is slow.
+- Fix: open. Listed in signoff/pending (write_time) with its figures.
+- Run: benches/write.sp through a development configuration, every corner.
+
+## 8. Bitcell write access at fs_cold
+- Symptom: with an nfet_01v8 access device the cell did not write at fs_cold unless the device
+  was 4.7 um wide.
+- Cause: fs gives nfet_01v8 7.6 nA/um against the fast pull-up's 179 nA/um.
+- Fix: access device nfet_01v8_lvt at L 0.8 (1320/309 nA/um at sf/fs), a deviation from the plan's
+  nfet_01v8 that keeps the cell small.
+- Run: bitcell write runs at fs_cold (benches/write.sp).
+
+## 9. Sense too late: every trim code passed
+- Symptom: on the read slice at tt, with the timing replica as strong as a cell, SENSE came after
+  both kinds of bitline had settled and every trim code read correctly.
+- Cause: a late sense lets VGND reach ground at every code (design review R2).
+- Fix: the timing replica runs with a fixed code of its trim leg (code 2), so SENSE fires at about
+  60 to 75% of the bitline swing.
+- Run: read slice at tt, one deck per code.
+
+## 10. VGND held up by the zeros' stage-1 charge
+- Symptom: zeros failed at every code below 4 or 5 and VGND stopped well above ground.
+- Cause: the 16 stage-1 outputs start at VDD; those reading zero dump their charge into VGND as
+  it falls (the second review's case on data-dependent VGND is real).
+- Fix: the trim replica runs at four times the unit (scale = 4) and VGND carries a 300 fF kit MIM
+  capacitor, so the zeros' share stays below a trim step.
+- Run: read slice at tt, one deck per code.
+
+## 11. Read buffer captured before stage 2 settled
+- Symptom: zeros read as ones at some codes although stage 1 ended right.
+- Cause: a zero's stage-1 output only follows VGND down once VGND is below about 0.2 V (MN1's
+  body effect), and the register clock came one stage after SENSE.
+- Fix: an eight-stage loaded delay from SENSE to the register clock, alternating VDD and RVDD
+  stages so it slows with the corner as stage 1 does.
+- Run: read slice at tt.
+
+## 12. Inputs shorted to their latched copies
+- Symptom: in the first whole-core run at tt, a word written with 0x0000 read back as 0xFFFF
+  after the next write, and latched nets showed VDDD levels.
+- Cause: SPICE names are case-blind. The core named the latched data d0 beside its input port
+  D0 (likewise a0, we, re, trim0), and the timing block named its detected PREF pref: each was the
+  port itself, so inputs bypassed the latches and the PREF detector closed a loop on PRE_N.
+- Fix: inner nets renamed (ld0, la0, lwe, lre, ltrim0, prefd); tests/test_netlist_names.py fails
+  on any inner net that differs from a port only in case.
+- Run: whole core at tt through a development deck (write 0x0000 to row 2, 0xFFFF to row 3, read
+  both).
