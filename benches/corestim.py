@@ -16,19 +16,19 @@ LEAVES = ["bitcell", "readbuf", "offcells", "replica", "rowdec", "wldrv", "dummy
           "inlatch", "timing", "rvdd", "lvlup"]
 
 
-def cycle_rise_ns(k, period_ns=PERIOD_NS):
+def cycle_rise_ns(k, period_ns=PERIOD_NS, ramp_ns=RAMP_NS):
     """CLK rise of cycle k (k = 0 is the first cycle after the supplies are up)."""
-    return RAMP_NS + period_ns * (k + 1)
+    return ramp_ns + period_ns * (k + 1)
 
 
-def _pwl(levels, period_ns, vname):
+def _pwl(levels, period_ns, vname, ramp_ns):
     """levels[k] is the input's value (0 or 1) during cycle k; it changes half a period before
     the cycle's rise. Returns a PWL in ns with the level in units of {vname}."""
     pts = [(0.0, levels[0] if levels else 0)]
     prev = pts[0][1]
     for k, lv in enumerate(levels):
         if lv != prev:
-            t = cycle_rise_ns(k, period_ns) - period_ns / 2
+            t = cycle_rise_ns(k, period_ns, ramp_ns) - period_ns / 2
             pts.append((t, prev))
             pts.append((t + EDGE_NS, lv))
             prev = lv
@@ -36,10 +36,10 @@ def _pwl(levels, period_ns, vname):
     return f"PWL({body})"
 
 
-def _clock(ncycles, period_ns):
+def _clock(ncycles, period_ns, ramp_ns):
     pts = ["0 0"]
     for k in range(ncycles):
-        r = cycle_rise_ns(k, period_ns)
+        r = cycle_rise_ns(k, period_ns, ramp_ns)
         f = r + period_ns / 2
         pts.append(f"{r:.1f}n 0 {r + EDGE_NS:.1f}n {{vddd}} {f:.1f}n {{vddd}} {f + EDGE_NS:.1f}n 0")
     return "PWL(" + " ".join(pts) + ")"
@@ -70,27 +70,41 @@ def inputs(seq):
     return lv
 
 
-def core_deck(title, seq, root="$ROOT", period_ns=PERIOD_NS, clock=True, extra=""):
+def core_deck(title, seq, root="$ROOT", period_ns=PERIOD_NS, clock=True, extra="",
+              includes=None, ramp=True):
+    """includes: lines that bring in the leaf cells and the models (a command bench passes its
+    $SIGNOFF_HEADER and $SIGNOFF_NETLIST); by default the leaf cells by $ROOT, which signoff
+    replaces. ramp=False holds the supplies at their level from t = 0 (data by .ic) and puts
+    the first CLK rise one period in."""
     lines = [title]
-    for c in LEAVES:
-        lines.append(f".include {root}/cells/{c}.spice")
+    if includes is None:
+        for c in LEAVES:
+            lines.append(f".include {root}/cells/{c}.spice")
+    else:
+        lines += includes
     lines.append(f".include {root}/cells/column.spice")
     lines.append(f".include {root}/cells/core.spice")
     lines.append(".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     lines.append("")
     lines.append(".csparam vddc={vdd}")
     lines.append(".csparam vdddc={vddd}")
-    lines.append(f"VVDD vdd 0 PWL(0 0 {RAMP_NS:.0f}n {{vdd}})")
-    lines.append(f"VVDDQ vdddq 0 PWL(0 0 {RAMP_NS:.0f}n {{vddd}})")
-    lines.append(f"VVDDD vddd 0 PWL(0 0 {RAMP_NS:.0f}n {{vddd}})")
+    ramp_ns = RAMP_NS if ramp else 0.0
+    if ramp:
+        lines.append(f"VVDD vdd 0 PWL(0 0 {RAMP_NS:.0f}n {{vdd}})")
+        lines.append(f"VVDDQ vdddq 0 PWL(0 0 {RAMP_NS:.0f}n {{vddd}})")
+        lines.append(f"VVDDD vddd 0 PWL(0 0 {RAMP_NS:.0f}n {{vddd}})")
+    else:
+        lines.append("VVDD vdd 0 {vdd}")
+        lines.append("VVDDQ vdddq 0 {vddd}")
+        lines.append("VVDDD vddd 0 {vddd}")
     lines.append("* inputs: PWL sources with 2 ns edges into kit buffers on VDDD")
     if clock:
-        lines.append(f"VS_CLK s_clk 0 {_clock(len(seq), period_ns)}")
+        lines.append(f"VS_CLK s_clk 0 {_clock(len(seq), period_ns, ramp_ns)}")
     else:
         lines.append("VS_CLK s_clk 0 0")
     lines.append("XB_CLK s_clk 0 0 vddd vddd p_clk sky130_fd_sc_hd__buf_2")
     for name, levels in inputs(seq).items():
-        lines.append(f"VS_{name} s_{name} 0 {_pwl(levels, period_ns, 'vddd')}")
+        lines.append(f"VS_{name} s_{name} 0 {_pwl(levels, period_ns, 'vddd', ramp_ns)}")
         lines.append(f"XB_{name} s_{name} 0 0 vddd vddd p_{name} sky130_fd_sc_hd__buf_2")
     lines.append("XCORE p_clk p_SLEEP p_A0 p_A1 p_A2 p_A3 p_WE p_RE")
     lines.append("+ " + " ".join(f"p_D{i}" for i in range(16)))

@@ -5,7 +5,7 @@ Reads, in the run folder ($SIGNOFF_DIR, or --dir):
   ops.txt           the driver's record (benches/drv/drv_cosim.sv): write, read, refused-expected,
                     cal_done, end, error lines
   macro_waves.txt   wrdata of the deck, one time scale (wr_singlescale) with a header of names
-                    (wr_vecnames), sampled on a uniform grid (linearize)
+                    (wr_vecnames), at the simulator's own time points
 
 Prints "name = number" for:
   errors            bits read back wrong, summed over every read of ops.txt, sampled at the CLK
@@ -94,8 +94,8 @@ def read_waves(path, needed):
     time_col = cols.get("time", 0)
     t = [r[time_col] for r in rows]
     for a, b in zip(t, t[1:]):
-        if b <= a:
-            raise PostError(f"{path}: time does not increase at {b}")
+        if b < a:
+            raise PostError(f"{path}: time goes back at {b}")
     return t, {name: [r[cols[name]] for r in rows] for name in needed}
 
 

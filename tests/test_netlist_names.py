@@ -2,7 +2,7 @@
 
 Twice a net meant to be apart from a port was joined to it (the core's latched data d0 with its
 input D0, and the timing block's detected pref with its input PREF). This test reads every
-subcircuit in cells/ and fails where an inner net differs from a port only in case.
+subcircuit in cells/ and benches/ and fails where an inner net differs from a port only in case.
 """
 import glob
 import os
@@ -60,8 +60,9 @@ def test_detects_a_clash():
     assert case_clashes(good) == []
 
 
-def test_cells_have_no_clash():
-    files = sorted(glob.glob(os.path.join(ROOT, "cells", "*.spice")))
+def test_cells_and_benches_have_no_clash():
+    files = sorted(glob.glob(os.path.join(ROOT, "cells", "*.spice")) +
+                   glob.glob(os.path.join(ROOT, "benches", "*.sp")))
     assert files, "no cells found"
     clashes = []
     for f in files:
