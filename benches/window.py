@@ -1,85 +1,104 @@
 #!/usr/bin/env python3
 """Trim window: the whole core read at each trim code 0 to 7 (design review R2).
 
-A command bench. For each code it writes a deck into the run folder ($SIGNOFF_DIR) that includes
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs ngspice on it (one thread), and reads back the
-deck's "errors_ones = N" and "errors_zeros = N" lines. Each deck holds the core at the corner's
-supplies with row 2 at 0x0000 and row 3 at 0xFFFF (by .ic; every other row 0x0000) and reads
-row 2, row 3 and row 2 again, so all 16 stage-1 buffers carry the same word in each read and
-every bit toggles (the second review's case on VGND with the number of zeros). Q is taken from
-the user's port at each CLK fall.
+    python3 benches/window.py deck > benches/window.sp   writes the deck (committed)
+    python3 benches/window.py post                       the deck's post script: figures
 
-Prints per code: errors_ones_c<N>, errors_zeros_c<N>; then
+The deck runs the core alone (benches/corestim.py: inputs through kit buffers, Q through kit
+buffers with a kit inverter load): it writes 0x0000 to row 2 and 0xFFFF to row 3, then for each
+trim code 0 to 7 reads row 2, row 3 and row 2 again, so all 16 stage-1 buffers carry the same
+word in each read and every bit toggles (the second review's case on VGND with the number of
+zeros). Q is taken at the user's port just before each CLK fall. The deck writes, for each code,
+"errors_ones_cN = n" and "errors_zeros_cN = n" to window.txt in its run folder.
+
+The post script reads window.txt ($SIGNOFF_DIR) and prints:
   window_codes  the longest run of adjacent passing codes among 1 to 7 (code 0 is never used:
                 the search sets the lower bound to 1 when no zero fails)
   window_lo, window_hi  that run's ends (printed only when a code passes)
   ones_fail_codes, zeros_fail_codes   how many codes fail each way (R2: both should appear)
-Exits non-zero if a deck fails to run or prints no result.
+It exits non-zero when window.txt is missing, garbled, or lacks a code.
 """
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from corestim import PERIOD_NS, core_deck, cycle_rise_ns  # noqa: E402
 
-ROWS = (2, 3)
-SEQ_WORDS = [(2, 0x0000), (3, 0xFFFF), (2, 0x0000)]
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
-             "set ngbehavior=hsa"]
+CODES = range(8)
+READS = [(2, 0x0000), (3, 0xFFFF), (2, 0x0000)]
 
 
-def deck_for(code, root):
-    seq = [{"a": a, "re": 1, "trim": code} for a, _ in SEQ_WORDS]
-    ic = []
-    for col in range(16):
-        for row in range(16):
-            q = 1 if row == 3 else 0
-            ic.append(f".ic v(xcore.xcol{col}.xc{row}.q)={{{q}*vdd}} "
-                      f"v(xcore.xcol{col}.xc{row}.qb)={{{1 - q}*vdd}}")
-    ctl = ["* cell data, and the measurement at each CLK fall"] + ic + [".control"]
-    ctl.append("save p_clk " + " ".join(f"uq{i}" for i in range(16)))
-    t_end = cycle_rise_ns(len(seq) - 1, PERIOD_NS, 0.0) + 0.6 * PERIOD_NS
+def sequence():
+    seq = [{"a": 2, "we": 1, "d": 0x0000, "trim": 0}, {"a": 3, "we": 1, "d": 0xFFFF}]
+    for code in CODES:
+        for a, _ in READS:
+            seq.append({"a": a, "re": 1, "trim": code})
+    return seq
+
+
+def deck():
+    seq = sequence()
+    ctl = [".control", "save p_clk " + " ".join(f"uq{i}" for i in range(16))]
+    t_end = cycle_rise_ns(len(seq) - 1) + 0.6 * PERIOD_NS
+    ctl.append("* 10 ns print step, steps of up to 20 ns where nothing moves")
     ctl.append(f"tran 10n {t_end:.0f}n 0 20n")
     ctl.append("let halfd = vdddc/2")
-    ctl.append("let errors_ones = 0")
-    ctl.append("let errors_zeros = 0")
-    for k, (_, word) in enumerate(SEQ_WORDS):
-        t_fall = cycle_rise_ns(k, PERIOD_NS, 0.0) + PERIOD_NS / 2 - 5.0
-        for i in range(16):
-            ctl.append(f"meas tran q{k}_{i} find v(uq{i}) at={t_fall:.0f}n")
-            if (word >> i) & 1:
-                ctl.append(f"let errors_ones = errors_ones + (q{k}_{i} lt halfd)")
-            else:
-                ctl.append(f"let errors_zeros = errors_zeros + (q{k}_{i} gt halfd)")
-    ctl.append('echo "errors_ones = $&errors_ones"')
-    ctl.append('echo "errors_zeros = $&errors_zeros"')
+    k = 2
+    first = True
+    for code in CODES:
+        ctl.append(f"* code {code}")
+        ctl.append(f"let e1 = 0")
+        ctl.append(f"let e0 = 0")
+        for _, word in READS:
+            t_s = cycle_rise_ns(k) + PERIOD_NS / 2 - 5.0
+            for i in range(16):
+                name = f"q{k}_{i}"
+                ctl.append(f"meas tran {name} find v(uq{i}) at={t_s:.0f}n")
+                if (word >> i) & 1:
+                    ctl.append(f"let e1 = e1 + ({name} lt halfd)")
+                else:
+                    ctl.append(f"let e0 = e0 + ({name} gt halfd)")
+            k += 1
+        redirect = ">" if first else ">>"
+        first = False
+        ctl.append(f'echo "errors_ones_c{code} = $&e1" {redirect} window.txt')
+        ctl.append(f'echo "errors_zeros_c{code} = $&e0" >> window.txt')
+        ctl.append(f"print e1 e0")
     ctl += [".endc", ".end"]
-    includes = [".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST"]
-    text = core_deck(f"window: trim code {code}", seq, root=root, extra="\n".join(ctl),
-                     includes=includes, ramp=False)
-    return text
+    title = ("window: the core read at trim codes 0 to 7, 0x0000 and 0xFFFF on all 16 read buffers\n"
+             "* Generated by benches/window.py deck; edit that script, not this file.")
+    return core_deck(title, seq, extra="\n".join(ctl))
 
 
-def parse_log(text):
-    """(errors_ones, errors_zeros) from an ngspice log; raises ValueError if either is missing,
-    repeated or not a number."""
+def parse(text):
+    """{code: (errors_ones, errors_zeros)} from window.txt; raises ValueError on a missing,
+    repeated, garbled or negative entry."""
     found = {}
-    for name in ("errors_ones", "errors_zeros"):
-        hits = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
-        if len(hits) != 1:
-            raise ValueError(f"{name}: {len(hits)} lines")
-        value = float(hits[0])
+    for n, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        m = re.fullmatch(r"errors_(ones|zeros)_c([0-7]) = (\S+)", line.strip())
+        if not m:
+            raise ValueError(f"line {n}: can't read '{line.strip()}'")
+        key = (int(m.group(2)), m.group(1))
+        if key in found:
+            raise ValueError(f"line {n}: {key} repeated")
+        value = float(m.group(3))
         if value < 0 or value != int(value):
-            raise ValueError(f"{name}: {hits[0]}")
-        found[name] = int(value)
-    return found["errors_ones"], found["errors_zeros"]
+            raise ValueError(f"line {n}: {m.group(3)}")
+        found[key] = int(value)
+    out = {}
+    for c in CODES:
+        if (c, "ones") not in found or (c, "zeros") not in found:
+            raise ValueError(f"no result for code {c}")
+        out[c] = (found[(c, "ones")], found[(c, "zeros")])
+    return out
 
 
 def window(results):
     """results: {code: (errors_ones, errors_zeros)} for codes 0 to 7. Returns the figures."""
-    for c in range(8):
+    for c in CODES:
         if c not in results:
             raise ValueError(f"no result for code {c}")
     passing = [c for c in range(1, 8) if results[c] == (0, 0)]
@@ -98,49 +117,37 @@ def window(results):
     if best[0]:
         fig["window_lo"] = best[1]
         fig["window_hi"] = best[2]
-    fig["ones_fail_codes"] = sum(1 for c in range(8) if results[c][0] > 0)
-    fig["zeros_fail_codes"] = sum(1 for c in range(8) if results[c][1] > 0)
+    fig["ones_fail_codes"] = sum(1 for c in CODES if results[c][0] > 0)
+    fig["zeros_fail_codes"] = sum(1 for c in CODES if results[c][1] > 0)
     return fig
 
 
-def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    for var in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(var):
-            print(f"window: {var} is not set", file=sys.stderr)
-            return 1
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    with open(os.path.join(run_dir, ".spiceinit"), "w") as f:
-        f.write("\n".join(SPICEINIT) + "\n")
-    results = {}
-    for code in range(8):
-        deck = os.path.join(run_dir, f"window_c{code}.sp")
-        log = os.path.join(run_dir, f"window_c{code}.log")
-        with open(deck, "w") as f:
-            f.write(os.path.expandvars(deck_for(code, root)))
-        with open(log, "w") as f:
-            rc = subprocess.call(["ngspice", "-b", deck], stdout=f, stderr=subprocess.STDOUT,
-                                 cwd=run_dir)
-        with open(log) as f:
-            text = f.read()
-        if rc != 0:
-            print(f"window: ngspice failed on code {code} (exit {rc}), see {log}", file=sys.stderr)
-            return 1
-        if re.search(r"^Error", text, re.M):
-            print(f"window: ngspice reported an error on code {code}, see {log}", file=sys.stderr)
-            return 1
-        try:
-            results[code] = parse_log(text)
-        except ValueError as e:
-            print(f"window: code {code}: {e}, see {log}", file=sys.stderr)
-            return 1
-        print(f"errors_ones_c{code} = {results[code][0]}")
-        print(f"errors_zeros_c{code} = {results[code][1]}")
-        sys.stdout.flush()
-    for name, value in window(results).items():
+def post(run_dir):
+    if not run_dir:
+        print("window: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    path = os.path.join(run_dir, "window.txt")
+    try:
+        with open(path) as f:
+            results = parse(f.read())
+        fig = window(results)
+    except (OSError, ValueError) as e:
+        print(f"window: {path}: {e}", file=sys.stderr)
+        return 1
+    for name, value in fig.items():
         print(f"{name} = {value}")
     return 0
 
 
+def main(argv):
+    if argv == ["deck"]:
+        sys.stdout.write(deck())
+        return 0
+    if argv in (["post"], []):
+        return post(os.environ.get("SIGNOFF_DIR"))
+    print("usage: window.py deck | post", file=sys.stderr)
+    return 2
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

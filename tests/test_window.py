@@ -1,4 +1,4 @@
-"""Tests of benches/window.py's log reader and window figures."""
+"""Tests of benches/window.py's reader of window.txt and its window figures."""
 import os
 import sys
 
@@ -8,23 +8,34 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import window  # noqa: E402
 
 
-def test_parse_log_reads_both_counts():
-    text = "Circuit: x\nerrors_ones = 3\nerrors_zeros = 0\nDone\n"
-    assert window.parse_log(text) == (3, 0)
-    text = "errors_zeros = 1.0000000000e+01\nerrors_ones = 0\n"
-    assert window.parse_log(text) == (0, 10)
+def lines(pairs):
+    return "".join(f"errors_ones_c{c} = {o}\nerrors_zeros_c{c} = {z}\n" for c, (o, z) in pairs)
 
 
-@pytest.mark.parametrize("text", [
-    "errors_ones = 0\n",                                   # one missing
-    "errors_ones = 0\nerrors_zeros = x\n",                 # not a number
-    "errors_ones = 0\nerrors_zeros = 1\nerrors_zeros = 0\n",  # repeated
-    "errors_ones = -1\nerrors_zeros = 0\n",                # negative
-    "",                                                    # empty log
+def test_parse_reads_every_code():
+    pairs = [(c, (c, 7 - c)) for c in range(8)]
+    assert window.parse(lines(pairs)) == dict(pairs)
+    text = lines(pairs).replace("errors_ones_c3 = 3", "errors_ones_c3 = 3.0000000000e+00")
+    assert window.parse(text)[3] == (3, 4)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("errors_zeros_c5 = 2\n", ""),              # a code missing
+    lambda t: t.replace("errors_zeros_c5 = 2", "errors_zeros_c5 = x"),  # not a number
+    lambda t: t + "errors_zeros_c5 = 0\n",                          # repeated
+    lambda t: t.replace("errors_ones_c1 = 1", "errors_ones_c1 = -1"),   # negative
+    lambda t: t + "something else\n",                               # a line it can't read
+    lambda t: "",                                                   # empty file
 ])
-def test_parse_log_rejects_bad_logs(text):
+def test_parse_rejects_bad_files(edit):
+    text = lines([(c, (c, 7 - c)) for c in range(8)])
     with pytest.raises(ValueError):
-        window.parse_log(text)
+        window.parse(edit(text))
+
+
+def test_post_fails_without_file(tmp_path):
+    assert window.post(str(tmp_path)) == 1
+    assert window.post("") == 1
 
 
 def res(ones_fail, zeros_fail):
