@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps macro test test-py signoff-run pending clean
+.PHONY: all deps generated macro test test-py signoff-run pending clean
 
 all: macro
 
@@ -24,6 +24,9 @@ deps:
 # generated netlists and decks are rebuilt and must equal the committed ones
 generated:
 	$(PYTHON) tools/core_gen.py | diff -u cells/core.spice -
+	$(PYTHON) benches/macro_gen.py --check
+	$(PYTHON) benches/slice_gen.py | diff -u benches/swing.sp -
+	$(PYTHON) benches/window.py deck | diff -u benches/window.sp -
 
 macro: deps rtl generated
 	$(SIGNOFF) sim signoff/sram.toml macro --corner tt

@@ -112,9 +112,10 @@ def deck(name):
     L += vec("+ ", CIN, " fromdd")
     L += ["", ".control"]
     L += cont("save", WAVES + ["vvdd#branch", "vvddq#branch"])
-    L += ["* 10 ns print step; steps of up to 20 ns where nothing moves (the default limit is the",
-          "* print step, which made runs six times longer for the same result)",
-          f"tran 10n {p['tstop_us']}u 0 20n"]
+    L += ["* 10 ns print step; steps of up to 50 ns where nothing moves (the default limit is the",
+          "* print step, which made runs six times longer). On the swing slice at tt, 50 ns against",
+          "* 2 ns steps moved SENSE by 2.5 ns in 72 and the swing by 4 points in 61.",
+          f"tran 10n {p['tstop_us']}u 0 50n"]
     if name != "wake":
         L += ["* energy of the marked read (0xFFFF after 0x0000), CLK rise to CLK rise: VDD, and",
               "* VDDD of the level shifters",

@@ -19,8 +19,9 @@ Prints "name = number" for:
   refused_missed    refused-expected requests without ERR high at their CLK rise
   wake_errors       (with --wake) errors + refused_missed + a missing second calibration + its flag
 
-It exits non-zero, printing nothing more, when an input is missing or garbled, when the driver
-gave up or never ended, or when no read moved a Q bit (access would be undefined).
+It exits non-zero, printing nothing more, when an input is missing or garbled, or when the driver
+gave up or never ended. When no read moved a Q bit, access is not printed (so its row has no
+value and fails) and the other figures are.
 """
 import argparse
 import os
@@ -202,10 +203,11 @@ def analyse(ops, t, w, vddd, period, nbits=16, wake=False):
             if not any(a <= tc <= b for a, b in read_windows):
                 extra += 1
 
-    if not acc_rise and not acc_fall:
-        raise PostError("no read moved a Q bit: access is undefined")
     fig["errors"] = errors
-    fig["access_ns"] = max(acc_rise + acc_fall) * 1e9
+    if acc_rise or acc_fall:
+        fig["access_ns"] = max(acc_rise + acc_fall) * 1e9
+    else:
+        print("macro_post: no read moved a Q bit, so access is not measured", file=sys.stderr)
     if acc_rise:
         fig["access_rise_ns"] = max(acc_rise) * 1e9
     if acc_fall:

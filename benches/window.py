@@ -41,8 +41,8 @@ def deck():
     seq = sequence()
     ctl = [".control", "save p_clk " + " ".join(f"uq{i}" for i in range(16))]
     t_end = cycle_rise_ns(len(seq) - 1) + 0.6 * PERIOD_NS
-    ctl.append("* 10 ns print step, steps of up to 20 ns where nothing moves")
-    ctl.append(f"tran 10n {t_end:.0f}n 0 20n")
+    ctl.append("* 10 ns print step, steps of up to 50 ns where nothing moves (as the macro's)")
+    ctl.append(f"tran 10n {t_end:.0f}n 0 50n")
     ctl.append("let halfd = vdddc/2")
     k = 2
     first = True

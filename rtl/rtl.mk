@@ -21,8 +21,9 @@ $(RTL_BUILD)/sram_ctrl_cosim.vvp: $(RTL_COSIM) | $(RTL_BUILD)
 $(RTL_BUILD)/drv_cosim.vvp: $(RTL_DRV) | $(RTL_BUILD)
 	$(RTL_IVERILOG) -s drv_cosim -o $@ $^
 
+# the ngspice benches' top runs on 100 ns ticks (see the `timescale notes in its sources)
 $(RTL_BUILD)/bench_cosim.vvp: $(RTL_BENCH) | $(RTL_BUILD)
-	$(RTL_IVERILOG) -s bench_cosim -o $@ $^
+	$(RTL_IVERILOG) -DCOSIM_COARSE -s bench_cosim -o $@ $^
 
 $(RTL_BUILD)/tb_sram_ctrl.vvp: tests/rtl/tb_sram_ctrl.sv $(RTL_CORE) $(RTL_CTRL) | $(RTL_BUILD)
 	$(RTL_IVERILOG) -s tb_sram_ctrl -o $@ $^

@@ -4,7 +4,13 @@
 // After reset and after every wake we write and read row 15 over the trim codes (two SAR passes on
 // each of 0xAAAA and 0x5555), settle on the middle of the passing window and check it, and refuse
 // user requests (err) until cal_done. SLEEP is taken only at a fall that launches no access.
+`ifdef COSIM_COARSE
+// In ngspice the Icarus clock runs on 100 ns ticks, so that a SPICE time step that is cut back
+// after the digital side has moved (up to one 50 ns step) stays within one tick
+`timescale 1us/100ns
+`else
 `timescale 1ns/1ps
+`endif
 
 module sram_ctrl (
   input  logic        clk, rst_n, sleep,

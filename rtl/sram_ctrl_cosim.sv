@@ -1,5 +1,11 @@
 // ngspice d_cosim wrapper of sram_ctrl (Icarus, simulation="ivlng")
+`ifdef COSIM_COARSE
+// In ngspice the Icarus clock runs on 100 ns ticks, so that a SPICE time step that is cut back
+// after the digital side has moved (up to one 50 ns step) stays within one tick
+`timescale 1us/100ns
+`else
 `timescale 1ns/1ps
+`endif
 
 // The instance lists 41 input nodes and 35 output nodes, the first of each being bit 0 of din and
 // dout below. Icarus' shim hands each port over in 32-bit words, so a wider port loses its upper

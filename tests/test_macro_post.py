@@ -165,6 +165,9 @@ def test_unfinished_or_abandoned_sequence_fails(tmp_path, capsys):
     assert macro_post.main(["--dir", str(tmp_path), "--vddd", "1.8"]) == 1
 
 
-def test_no_moving_bit_fails(tmp_path, capsys):
-    make_case(tmp_path, [(0, 0x0000, 5)], {})
-    assert macro_post.main(["--dir", str(tmp_path), "--vddd", "1.8"]) == 1
+def test_no_moving_bit_leaves_access_out(tmp_path, capsys):
+    # Q stuck low while 0x0003 is expected: two errors, and no access figure at all
+    make_case(tmp_path, [(0, 0x0003, 5)], {})
+    rc, f = run(tmp_path, capsys)
+    assert rc == 0 and f["errors"] == 2
+    assert "access_ns" not in f and "access_rise_ns" not in f and "access_fall_ns" not in f

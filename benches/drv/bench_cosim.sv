@@ -1,5 +1,11 @@
 // d_cosim top for the macro benches: the bench driver and the controller in one Icarus simulation
+`ifdef COSIM_COARSE
+// In ngspice the Icarus clock runs on 100 ns ticks, so that a SPICE time step that is cut back
+// after the digital side has moved (up to one 50 ns step) stays within one tick
+`timescale 1us/100ns
+`else
 `timescale 1ns/1ps
+`endif
 
 // libvvp runs a single simulation in a process, so a deck can't hold drv_cosim and
 // sram_ctrl_cosim as two d_cosim instances. This top holds both, and the deck closes the loops

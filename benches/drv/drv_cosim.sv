@@ -14,7 +14,13 @@
 // inside a model's string as a parameter reference and stops, so a deck names the sequence with
 // the bare flag +macro or +wake instead; numbers pass intact. A deck that also simulates the
 // controller uses bench_cosim, which holds both in one Icarus simulation.
+`ifdef COSIM_COARSE
+// In ngspice the Icarus clock runs on 100 ns ticks, so that a SPICE time step that is cut back
+// after the digital side has moved (up to one 50 ns step) stays within one tick
+`timescale 1us/100ns
+`else
 `timescale 1ns/1ps
+`endif
 
 module drv_cosim (
   input  logic [0:2]  din,   // cal_done err cal_flag
@@ -39,25 +45,30 @@ module drv_cosim (
   logic cal_done;
   assign cal_done = din[0];
 
+`ifdef COSIM_COARSE
+  localparam real NS = 0.001;   // one ns in time units
+`else
+  localparam real NS = 1.0;
+`endif
   real     period = 4000.0;
   int      reset_cycles = 2;
   string   seq;
   int      ops;
-  realtime t_rise;        // latest CLK rise
+  realtime t_rise;        // latest CLK rise, in ns
   bit      slot_free;     // the current slot has no request yet
   bit      mark_next;
 
-  always @(posedge clk) t_rise = $realtime;
+  always @(posedge clk) t_rise = $realtime / NS;
 
   always @(posedge cal_done)
-    if (ops != 0) $fwrite(ops, "cal_done %0.3f\n", $realtime);
+    if (ops != 0) $fwrite(ops, "cal_done %0.3f\n", $realtime / NS);
 
   // One request slot a cycle: a quarter period after CLK rise, well before the fall that samples it
   task automatic next_slot();
     @(posedge clk);
     mark = mark_next;
     mark_next = 1'b0;
-    #(period / 4.0);
+    #(period * NS / 4.0);
     we = 1'b0;
     re = 1'b0;
     slot_free = 1'b0;
@@ -94,9 +105,9 @@ module drv_cosim (
   endtask
 
   task automatic give_up(input string why);
-    $display("drv_cosim: %s at %0.3f ns, giving up", why, $realtime);
+    $display("drv_cosim: %s at %0.3f ns, giving up", why, $realtime / NS);
     if (ops != 0) begin
-      $fwrite(ops, "error %s at %0.3f ns\n", why, $realtime);
+      $fwrite(ops, "error %s at %0.3f ns\n", why, $realtime / NS);
       $fclose(ops);
       ops = 0;
     end
@@ -117,11 +128,11 @@ module drv_cosim (
   task automatic end_sequence();
     repeat (3) next_slot();
     @(posedge clk);
-    $fwrite(ops, "end %0.3f\n", $realtime);
+    $fwrite(ops, "end %0.3f\n", $realtime / NS);
     $fflush(ops);
     $fclose(ops);
     ops = 0;
-    $display("drv_cosim: %s sequence done at %0.3f ns", seq, $realtime);
+    $display("drv_cosim: %s sequence done at %0.3f ns", seq, $realtime / NS);
   endtask
 
   task automatic run_macro();
@@ -178,8 +189,8 @@ module drv_cosim (
 
     fork
       forever begin
-        #(period / 2.0) clk = 1'b1;
-        #(period / 2.0) clk = 1'b0;
+        #(period * NS / 2.0) clk = 1'b1;
+        #(period * NS / 2.0) clk = 1'b0;
       end
     join_none
 

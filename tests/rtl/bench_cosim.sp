@@ -84,26 +84,28 @@ bf_flag f_flag 0 v = v(xcal_done) + 2*v(xmark)
 tran 10n 44u
 linearize v(f_a) v(f_cmd) v(f_d) v(f_ua) v(f_ud) v(f_flag)
 
+* The top runs on 100 ns ticks (built with COSIM_COARSE), so each check sits 300 ns after the
+* CLK fall (700 ns for the last) that moves the signals it reads.
 * One row a check: time (ns), core_a, cmd = we + 2 re, core_d, the driver's a and d,
 * flag = cal_done + 2 mark. 0xAAAA = 43690, 0x5555 = 21845, 0xFFFF = 65535
 * last search read
 compose ck01 values 17900    15     2 43690     0     0     0
 * search done
-compose ck02 values 18100    15     0 43690     0     0     1
+compose ck02 values 18300    15     0 43690     0     0     1
 * write 0xAAAA to 0
-compose ck03 values 19100     0     1 43690     0 43690     1
+compose ck03 values 19300     0     1 43690     0 43690     1
 * write 0x5555 to 5
-compose ck04 values 20100     5     1 21845     5 21845     1
+compose ck04 values 20300     5     1 21845     5 21845     1
 * read 0
-compose ck05 values 23100     0     2 21845     0 21845     1
+compose ck05 values 23300     0     2 21845     0 21845     1
 * write 0xFFFF to 5
-compose ck06 values 36100     5     1 65535     5 65535     1
+compose ck06 values 36300     5     1 65535     5 65535     1
 * mark low before the measured read
 compose ck07 values 38400     5     2 65535     5 65535     1
 * mark high during it
 compose ck08 values 39000     5     2 65535     0 65535     3
 * mark low after it
-compose ck09 values 39600     0     2 65535     0 65535     1
+compose ck09 values 39700     0     2 65535     0 65535     1
 
 * A check counts as passed only when every comparison ran and matched
 let bench_errors = 0
