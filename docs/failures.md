@@ -98,3 +98,22 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   on any inner net that differs from a port only in case.
 - Run: whole core at tt through a development deck (write 0x0000 to row 2, 0xFFFF to row 3, read
   both).
+
+## 13. Q never reached the user's port at ss_cold
+- Symptom: the macro at ss_cold calibrated but no Q bit moved in any read; on the read slice the
+  read buffer's Q fell at 2.9 us yet the level shifter's output stayed high at CLK fall.
+- Cause: Q and QB pulled up through pfet_01v8 0.84/0.15 (about 9 nA at ss_cold) into the level
+  shifter's 6/1 input gates, some 50 fF each.
+- Fix: Q and QB pull up through pfet_01v8_lvt 1/1 (97 nA/um at ss_cold, 2.1 nA/um off at ff_hot).
+- Run: macro at ss_cold (development run, before the Icarus tick change), read slice at ss_cold.
+
+## 14. Time reversals between ngspice and Icarus
+- Symptom: the macro at ss_cold printed "Error: time reversal ... in Icarus Shim VPI!" 14 times,
+  which voids the run.
+- Cause: when ngspice rejects a time step after the Icarus side has already advanced to it, the
+  shim reports the step back (up to 44 ns here) as an error; at ss_cold the slow edges cause
+  more rejected steps.
+- Fix: the ngspice benches' Icarus top is built with 100 ns ticks (COSIM_COARSE), so a step cut
+  back by less than one 50 ns step stays within a tick. The controller changes state only at
+  CLK edges 2 us apart, so 100 ns of digital resolution loses nothing.
+- Run: macro at ss_cold; tests/rtl/bench_cosim.sp rechecked with the coarse build.
