@@ -6,6 +6,9 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# A whole-core ngspice run holds about 2.9 GB (the kit's models expanded for some 4300
+# devices): six at once stay within this machine's 24 GB
+SIGNOFF_JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -27,15 +30,16 @@ generated:
 	$(PYTHON) benches/macro_gen.py --check
 	$(PYTHON) benches/slice_gen.py | diff -u benches/swing.sp -
 	$(PYTHON) benches/window.py deck | diff -u benches/window.sp -
+	$(PYTHON) benches/standby_gen.py | diff -u benches/standby.sp -
 
 macro: deps rtl generated
-	$(SIGNOFF) sim signoff/sram.toml macro --corner tt
+	$(SIGNOFF) sim -j 1 signoff/sram.toml macro --corner tt
 
 test-py: deps
 	$(PYTHON) -m pytest -q tests char/test_tables.py
 
 signoff-run: rtl
-	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; exit $$status
+	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$c || status=1; done; exit $$status
 
 pending:
 	@echo "---- signoff/pending ----"

@@ -132,7 +132,9 @@ def control(seq, period_ns=PERIOD_NS):
         lines.append(line)
 
     w("save " + " ".join(saves))
-    w(f"tran 2n {t_stop:.0f}n")
+    # 10 ns print step, steps of up to 20 ns where nothing moves (with the default limit, the
+    # print step, the run took 18 to 60 minutes)
+    w(f"tran 10n {t_stop:.0f}n 0 20n")
     w("let halfd = vdddc/2")
     w("")
 
