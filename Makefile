@@ -31,6 +31,7 @@ generated:
 	$(PYTHON) benches/slice_gen.py | diff -u benches/swing.sp -
 	$(PYTHON) benches/window.py deck | diff -u benches/window.sp -
 	$(PYTHON) benches/standby_gen.py | diff -u benches/standby.sp -
+	$(PYTHON) benches/timing_gen.py | diff -u benches/timing.sp -
 
 macro: deps rtl generated
 	$(SIGNOFF) sim -j 1 signoff/sram.toml macro --corner tt

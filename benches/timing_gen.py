@@ -99,7 +99,9 @@ def control(seq, period_ns=PERIOD_NS):
         lines.append(line)
 
     w("save " + " ".join(saves))
-    w(f"tran 1n {t_end:.0f}n")
+    # 1 ns print step, steps of up to 5 ns where nothing moves (with the default limit, the
+    # print step, a corner took 22 minutes; at 20 ns the PRE_N gap moved by 9 ns at tt)
+    w(f"tran 1n {t_end:.0f}n 0 5n")
     w("")
     w("* thresholds: 50% of VDDD on CLK and Q, 50%, 10% and 90% of VDD in the core")
     w("let halfd = vdddc/2")

@@ -117,3 +117,35 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   back by less than one 50 ns step stays within a tick. The controller changes state only at
   CLK edges 2 us apart, so 100 ns of digital resolution loses nothing.
 - Run: macro at ss_cold; tests/rtl/bench_cosim.sp rechecked with the coarse build.
+
+## 15. SENSE early at fs_cold: swing 20%, every bit reads 1
+- Symptom: on the read slice at fs_cold the bitline of a one had swung 20.5% of VDD at SENSE
+  (limit 40); in the timing bench every bit read 1 at trim code 4 (16 errors), VGND at 0.34 V.
+- Cause: the timing replica's detector is an lvt inverter whose PMOS is 22 times its NMOS at
+  fs_cold (2 times at tt), so it trips with TBL still high.
+- Fix: open; the detector's trip must not follow the P/N skew. Listed in signoff/pending.
+- Run: swing bench at fs_cold (development run); timing bench at fs_cold.
+
+## 16. Precharge back on while RWLD is still up at fs_cold
+- Symptom: 373 ns of overlap between PRE_N low and RWLD above 10% of VDD at fs_cold.
+- Cause: the RWLD-low detector (lvt NMOS 1.0/0.35 against lvt PMOS 0.42/0.5) trips with RWLD
+  at 69% of VDD at fs_cold; at ff_hot it leaves 0.64 ns of margin.
+- Fix: open (a weaker pull-up or a second low-trip stage). Listed in signoff/pending.
+- Run: timing bench at fs_cold and ff_hot.
+
+## 17. CLK to WLEN three times the budget at the cold corners
+- Symptom: 200 ns at ss_cold, 256 at sf_cold, 136 at fs_cold (plan: 80 ns).
+- Cause: eight loaded stages from CLK to WLEN (clock gate, precharge NAND, two PRE_N drivers,
+  the PREF detector, the enable NAND with three series NMOS, the enable driver), about 20 to 40
+  ns each at ss_cold.
+- Fix: open: PREF straight into the enable NAND, wider enable drivers and NAND stacks (about 110
+  ns estimated); the 80 ns budget may need another split. Listed in signoff/pending.
+- Run: timing bench at ss_cold, with inner nodes saved.
+
+## 18. Read energy three times the limit at tt
+- Symptom: 6.4 pJ for the 0xFFFF read after 0x0000 (limit 2): 1.5 pJ from VDD, 5.0 pJ from the
+  level shifters' VDDD.
+- Cause: each level shifter takes 0.31 pJ a flip, ten times its budget: the current-limited
+  cross-coupled pair conducts from VDDD for the whole of its slow crossing.
+- Fix: open. Listed in signoff/pending.
+- Run: macro at tt.
