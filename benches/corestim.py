@@ -116,3 +116,77 @@ def core_deck(title, seq, root="$ROOT", period_ns=PERIOD_NS, clock=True, extra="
         lines.append(f"XLQ{i} uq{i} 0 0 vddd vddd nq{i} sky130_fd_sc_hd__inv_1")
     lines.append(extra)
     return "\n".join(lines) + "\n"
+
+
+def readback(acc, period_ns=PERIOD_NS, cols=16):
+    """Deck lines that take Q at each read's CLK fall (50% of VDDD) and count the bits that
+    differ from the expected word into error_count. acc lists (cycle, kind, row, word), kind "r"
+    for a read. The caller's deck defines halfd."""
+    lines = ["let error_count = 0"]
+    for k, kind, row, word in acc:
+        if kind != "r":
+            continue
+        lines.append(f"* cycle {k}: row {row}, 0x{word:04X}")
+        lines.append(f"meas tran tqs{k} when v(p_clk)=$&halfd fall=1 "
+                     f"td={cycle_rise_ns(k, period_ns):.0f}n")
+        for i in range(cols):
+            lines.append(f"meas tran q{k}_{i} find v(uq{i}) at=$&tqs{k}")
+            lines.append(f"let error_count = error_count + abs((q{k}_{i} gt halfd) - "
+                         f"{(word >> i) & 1})")
+    return lines
+
+
+def all_measured(names):
+    """Deck lines that sum 0 times every measure into all_measured: a measure that fails leaves
+    its name undefined, so every figure that adds all_measured is then undefined too and its
+    print an error, in place of a figure built on the measures that did run."""
+    lines = []
+    chunks = [names[j:j + 8] for j in range(0, len(names), 8)]
+    prev = "0"
+    for j, chunk in enumerate(chunks):
+        lines.append(f"let measured{j} = {prev} + 0*(" + " + ".join(chunk) + ")")
+        prev = f"measured{j}"
+    lines.append(f"let all_measured = {prev}")
+    return lines
+
+
+class Control:
+    """The lines of a .control block, called once a line; it keeps the names of its measures
+    in measured, for all_measured."""
+
+    def __init__(self):
+        self.lines = [".control"]
+        self.measured = []
+
+    def __call__(self, line):
+        if line.startswith("meas "):
+            self.measured.append(line.split()[2])
+        self.lines.append(line)
+
+
+def accesses(seq):
+    """(cycle, 'w' or 'r', row, word) for each access; a read carries the word it must return."""
+    out = []
+    mem = {}
+    a = 0
+    d = 0
+    for k, cyc in enumerate(seq):
+        a = cyc.get("a", a)
+        d = cyc.get("d", d)
+        if cyc.get("we") and cyc.get("re"):
+            raise ValueError(f"cycle {k}: write and read together")
+        if (cyc.get("we") or cyc.get("re")) and cyc.get("sleep"):
+            raise ValueError(f"cycle {k}: access while asleep")
+        if cyc.get("we"):
+            mem[a] = d
+            out.append((k, "w", a, d))
+        elif cyc.get("re"):
+            if a not in mem:
+                raise ValueError(f"cycle {k}: row {a} is read before it is written")
+            out.append((k, "r", a, mem[a]))
+    return out
+
+
+def stop_ns(seq, period_ns=PERIOD_NS):
+    """A quarter period past the last CLK fall, so the last precharge has started."""
+    return cycle_rise_ns(len(seq) - 1, period_ns) + 0.75 * period_ns

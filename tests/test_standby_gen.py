@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import standby_gen  # noqa: E402
 from corestim import cycle_rise_ns  # noqa: E402
+from deckrun import run  # noqa: E402
 
 VDD = 0.6
 VDDD = 1.8
@@ -75,16 +76,6 @@ def fake_deck(i_first, i_second, q_words, clock_cycles=None):
     return "\n".join(lines) + "\n" + standby_gen.control(SEQ) + ".end\n"
 
 
-def run(tmp_path, deck):
-    path = tmp_path / "fake.sp"
-    path.write_text(deck)
-    res = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                         timeout=120, cwd=tmp_path)
-    out = res.stdout + res.stderr
-    figures = {}
-    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", out, re.M):
-        figures[m.group(1)] = float(m.group(2))
-    return out, figures
 
 
 FIGURES = ["standby_ua", "vddd_ua", "standby_total_ua", "standby_drift_pct", "rvdd_v",

@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import timing_gen  # noqa: E402
 from corestim import cycle_rise_ns  # noqa: E402
+from deckrun import run  # noqa: E402
 
 VDD = 0.6
 VDDD = 1.8
@@ -93,16 +94,6 @@ def fake_deck(cycles, glitches, q_words):
     return "\n".join(lines) + "\n" + timing_gen.control(timing_gen.SEQUENCE) + ".end\n"
 
 
-def run(tmp_path, deck):
-    path = tmp_path / "fake.sp"
-    path.write_text(deck)
-    res = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
-                         timeout=120, cwd=tmp_path)
-    out = res.stdout + res.stderr
-    figures = {}
-    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", out, re.M):
-        figures[m.group(1)] = float(m.group(2))
-    return out, figures
 
 
 # case A: worst WLEN and SENSE in the second access of each kind, PRE_N falls 7.16 ns into the
