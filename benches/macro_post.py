@@ -13,7 +13,8 @@ Prints "name = number" for:
   access_ns         CLK rise at the macro to the last 50%-of-VDDD crossing of the slowest user Q
                     bit, over every read and either direction; access_rise_ns and access_fall_ns
                     apart, each printed only where some bit moved that way
-  q_extra_edges     Q crossings beyond one per bit per read, and any crossing outside reads
+  q_extra_edges     Q crossings beyond one per bit per read, and any crossing outside the user's
+                    reads while CAL_DONE is high (the search's own reads move Q while it is low)
   cal_cycles        CLK rises between reset release and the first CAL_DONE rise
   cal_flag, cal_code, cal_lo, cal_hi   read just after that CAL_DONE rise
   refused_missed    refused-expected requests without ERR high at their CLK rise
@@ -193,15 +194,22 @@ def analyse(ops, t, w, vddd, period, nbits=16, wake=False):
                 tc, sense = cr[-1]
                 (acc_rise if sense > 0 else acc_fall).append(tc - tr)
 
-    # Q must not move outside reads once the first calibration is done
+    # Q must not move outside the user's reads while CAL_DONE is high (from a period after each
+    # rise, when the search's last read is over, to its fall, when a search after a wake starts)
     cal_rises = [x for x, _ in crossings(t, w["s_cal_done"], half, t[0], t[-1], 1)]
+    cal_falls = [x for x, _ in crossings(t, w["s_cal_done"], half, t[0], t[-1], -1)]
     if not cal_rises:
         raise PostError("CAL_DONE never rose")
     t_cal = cal_rises[0]
+    done_spans = []
+    for r in cal_rises:
+        f = next((x for x in cal_falls if x > r), t[-1])
+        done_spans.append((r + period, f))
     for name in qn:
-        for tc, _ in crossings(t, w[name], half, t_cal + period, t[-1]):
-            if not any(a <= tc <= b for a, b in read_windows):
-                extra += 1
+        for a_span, b_span in done_spans:
+            for tc, _ in crossings(t, w[name], half, a_span, b_span):
+                if not any(a <= tc <= b for a, b in read_windows):
+                    extra += 1
 
     fig["errors"] = errors
     if acc_rise or acc_fall:

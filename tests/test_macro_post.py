@@ -21,7 +21,7 @@ def ramp(t, t0, v0, v1, tr=4e-9):
 
 
 def make_case(tmp_path, reads, q_edges, cal_flag=0, trim=5, extra_ops=(), end=True,
-              cal_done_at=3.5 * T, err_high=()):
+              cal_done_at=3.5 * T, err_high=(), cal_low=()):
     """reads: list of (addr, expected, cycle); the read runs from CLK rise at cycle*T.
     q_edges: per bit, list of (time, level) steps of uq<bit>, starting low."""
     n = int(12 * T / STEP) + 1
@@ -33,7 +33,8 @@ def make_case(tmp_path, reads, q_edges, cal_flag=0, trim=5, extra_ops=(), end=Tr
         cols["p_clk"][i] = ramp(x, k * T, 0.0, VDDD) if x - k * T < T / 2 else \
             ramp(x, k * T + T / 2, VDDD, 0.0)
         cols["p_rst_n"][i] = VDDD if x > 0.75 * T else 0.0
-        cols["s_cal_done"][i] = VDDD if x > cal_done_at else 0.0
+        done = x > cal_done_at and not any(a <= x <= b for a, b in cal_low)
+        cols["s_cal_done"][i] = VDDD if done else 0.0
         cols["s_cal_flag"][i] = VDDD if (cal_flag and x > cal_done_at) else 0.0
         cols["s_err"][i] = VDDD if any(a <= x <= b for a, b in err_high) else 0.0
         for b in range(3):
@@ -171,3 +172,15 @@ def test_no_moving_bit_leaves_access_out(tmp_path, capsys):
     rc, f = run(tmp_path, capsys)
     assert rc == 0 and f["errors"] == 2
     assert "access_ns" not in f and "access_rise_ns" not in f and "access_fall_ns" not in f
+
+
+def test_edges_during_a_search_after_wake_are_not_extra(tmp_path, capsys):
+    # CAL_DONE low from 7.5T to 9.5T (a search after a wake): Q moves there without counting;
+    # the same edge while CAL_DONE is high counts
+    q = {0: [(5 * T + 100e-9, VDDD)], 3: [(8 * T + 100e-9, VDDD)]}
+    make_case(tmp_path, [(0, 0x0001, 5)], q, cal_low=[(7.5 * T, 9.5 * T)])
+    rc, f = run(tmp_path, capsys)
+    assert rc == 0 and f["q_extra_edges"] == 0
+    make_case(tmp_path, [(0, 0x0001, 5)], q)
+    rc, f = run(tmp_path, capsys)
+    assert rc == 0 and f["q_extra_edges"] == 1
