@@ -149,3 +149,18 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   cross-coupled pair conducts from VDDD for the whole of its slow crossing.
 - Fix: open. Listed in signoff/pending.
 - Run: macro at tt.
+
+## 19. Back-to-back reads at ss_cold and sf_cold: the second keeps the word before
+- Symptom: in the macro at ss_cold and sf_cold the reads of rows 5 and 14 returned the word of
+  the read before (80 bits); the timing, window and wake benches failed the same way on the
+  second of two reads in a row, while a read after a write or an idle cycle was right.
+- Cause: the read buffer's capture clock ck stayed high from one read to the next. Its delay
+  chain's rising stages (c1, c3, c5, ckb) pull up through pfet_01v8 0.42/0.15, about 5 nA at
+  ss_cold, some 700 ns each; after SENSE falls, ck needs about 2.7 us to follow, longer than the
+  precharge phase, so the master latch never opens for the next read. Seen with the inner nodes
+  saved: row 5 written right, its bitline discharged, ck at 0.55 V throughout.
+- Fix: open. Those nodes rest high in standby, so their pull-ups are on then and leak nothing:
+  pfet_01v8_lvt at L 1 (97 nA/um at ss_cold, 2.1 nA/um off at ff_hot) gives about 100 ns a stage.
+  Listed in signoff/pending.
+- Run: timing bench at ss_cold with inner nodes saved (development run); macro, window and wake
+  at ss_cold and sf_cold in the clean-clone sign-off run.

@@ -17,7 +17,7 @@ signoff/pending).
 | R1 | a fixed delay can't serve both ff_hot and ss_cold | timing bench (own row timing_overlap) at all five corners; WLEN waits for PREF, no absolute delay | open: overlap 0 at tt, ss_cold, sf_cold and ff_hot, 373 ns at fs_cold (RWLD detector, failures 16); CLK to WLEN 32 ns at tt, 200 at ss_cold (failures 17) |
 | R2 | a sense at CLK fall lets every code pass | window bench (own row trim_window): codes 0 to 7 on the whole core, printing how many codes fail each way; SENSE from a fixed-code timing replica | open: at tt zeros fail at codes 0 to 2 and codes 3 to 7 pass, but no code fails ones, so only one edge of the window shows; other corners in the sign-off run |
 | R3 | stage 1 keeps state; only ones timed; glitches | readbuf resets stage 1 while PRE_N is low and captures after SENSE; the macro times rise and fall apart (access_rise_ns, access_fall_ns), counts Q edges beyond one a read (q_extra_edges) and reads 0x0000, 0xFFFF, 0x0000 | closed at tt (rise 131 ns, fall 148 ns, no extra edge); ss_cold and fs_cold in the sign-off run |
-| R4 | the next write lands in the old row | inlatch holds until PRE_N falls, write pull-down held by RWLD; timing bench writes 0xAAAA to row 0 and 0x5555 to row 5 back to back and prints the unselected write wordlines' peak | closed for the write: peak at most 1.1% of VDD at the five corners (development runs), both rows hold their data; the reads at the cold corners fail for other causes (failures 13, 15) |
+| R4 | the next write lands in the old row | inlatch holds until PRE_N falls, write pull-down held by RWLD; timing bench writes 0xAAAA to row 0 and 0x5555 to row 5 back to back and prints the unselected write wordlines' peak | closed for the write: peak at most 1.1% of VDD at the five corners (development runs), both rows hold their data; the reads at the cold corners fail for other causes (failures 15, 19) |
 | R5 | SLEEP at a write edge drops it; SLEEP during the search | controller takes SLEEP only at a fall that launches nothing, after CAL_DONE; tests/rtl/tb_sram_ctrl.sv; wake bench (own row wake at ss_cold and ff_hot) | logic bench around the model not built (pending) |
 | R6 | one SAR pass ends on a window edge | two passes on both patterns, midpoint, verify both (rtl/sram_ctrl.sv); tests/rtl/tb_sram_ctrl.sv over windows | logic bench around the model and the hot-crossing make target not built (pending) |
 | R7 | kit cells on 0.55 V have microsecond edges | kit inverter and flop measured at 0.55 V at the five corners (make tables, char/tables/kitcells.csv); controller on VDDD | closed for the measurement; flow at VDDD's Liberty and the routed netlist in the macro not built (pending) |
@@ -25,7 +25,7 @@ signoff/pending).
 | R9 | pull-ups slow at sf_cold | every block sized at the worse of ss/fs cold and sf cold (device tables); macro at sf_cold in the corner run | macro per-stage measures at sf_cold not built yet (pending) |
 | R10 | MP10 left out moves the bitline 2 to 9%, 40% row still passes | swing bench prints level_shift_pct (own row level_shift, met: under 0.01% of VDD); fault tests/faults/no_mp10.patch aimed at it | open: the fault is not caught. With a self-timed read of 25 to 600 ns the ports' leakage moves RBL by well under a millivolt with or without MP10 (0.005% against 0.007% of VDD at ff_hot); listed in signoff/pending |
 | R11 | energy on checkerboards misses bitlines and level shifters | macro energy of the 0xFFFF read after 0x0000, CLK rise to rise, VDD plus the level shifters' VDDD | open: 3.9 pJ at tt (limit 2), 2.6 pJ of it in the level shifters (failures 18) |
-| R12 | the macro may take 12 to 40 min a corner | macro timed at tt before the other benches | the macro takes 25 min a corner at tt (development run, other runs beside it) once the step limit is set apart from the print step; without that, six times longer. The CI time is in the datasheet |
+| R12 | the macro may take 12 to 40 min a corner | macro timed at tt before the other benches; the step limit set apart from the print step; six runs at a time (`make test`, SIGNOFF_JOBS) | closed: a whole-core run holds 2.9 GB; the macro takes about 25 min a corner, wake 25, lowv (12 us clock) 32, window 8 to 17, timing 5, standby 3.5, swing and write about 1 (clean-clone runs, six at a time); the whole CI took 60 min |
 | R13 | read_access must hold on the extracted column | drawn column and its layout key | not built (pending) |
 | R14 | parked RBL with MP10 on VDD holds 1,100 ports biased | MP10's source on RVDD, parked; standby bench prints the read ports' share with RVDD parked and not | closed: 1.8 nA parked against 20.9 nA not parked at ff_hot; the whole core 0.28 uA |
 | R15 | precharge restarting at CLK fall meets a falling wordline | PRE_N falls only after RWLD is down; timing bench prints pre_wl_gap_ns and overlap_ns | open: gap 5 ns at tt and under 1 ns at ff_hot, -186 ns at fs_cold (failures 16) |
