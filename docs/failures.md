@@ -161,6 +161,7 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   saved: row 5 written right, its bitline discharged, ck at 0.55 V throughout.
 - Fix: open. Those nodes rest high in standby, so their pull-ups are on then and leak nothing:
   pfet_01v8_lvt at L 1 (97 nA/um at ss_cold, 2.1 nA/um off at ff_hot) gives about 100 ns a stage.
-  Listed in signoff/pending.
+  Tried in a development copy of the cells only: the timing bench at ss_cold then read both words
+  back without error (16 errors before). Not yet in cells/readbuf.spice; listed in signoff/pending.
 - Run: timing bench at ss_cold with inner nodes saved (development run); macro, window and wake
   at ss_cold and sf_cold in the clean-clone sign-off run.
