@@ -61,7 +61,8 @@ def control(seq, period_ns=PERIOD_NS):
     t_end = stop_ns(seq, period_ns)
     used = sorted({f"{'w' if kind == 'w' else 'r'}wl{row}" for _, kind, row, _ in acc})
     wwl = [f"xcore.wwl{r}" for r in range(ROWS)]
-    saves = (["p_clk", "xcore.pre_n", "xcore.wlenr", "xcore.wlenw", "xcore.sense", "xcore.rwld"]
+    saves = (["p_clk", "xcore.pre_n", "xcore.wlenr", "xcore.wlenw", "xcore.sense", "xcore.rwld",
+              "xcore.tbl", "xcore.xtm.tdet", "xcore.xtm.rwldn", "xcore.xcol0.xrb.ck"]
              + [f"xcore.{w}" for w in used if w.startswith("r")] + wwl
              + [f"uq{i}" for i in range(COLS)])
 
@@ -100,6 +101,43 @@ def control(seq, period_ns=PERIOD_NS):
     w(f"let sense_worst = sense{reads[0]}_ns")
     for k in reads[1:]:
         w(f"let sense_worst = (sense_worst + sense{k}_ns + abs(sense_worst - sense{k}_ns))/2")
+    w("")
+
+    # detector trips and the register clock's return
+    w("* Trip points, in % of VDD: TBL when the SENSE detector's output tdet rises, RWLD when the")
+    w("* RWLD-low detector's output rwldn rises after the access")
+    for k, kind, row, _ in acc:
+        t_rise = cycle_rise_ns(k, period_ns)
+        if kind == "r":
+            w(f"meas tran ttdet{k} when v(xcore.xtm.tdet)=$&halfv rise=1 td={t_rise:.0f}n")
+            w(f"meas tran vtbl{k} find v(xcore.tbl) at=ttdet{k}")
+            w(f"let sense_trip{k}_pct = 100*vtbl{k}/vddc")
+        w(f"meas tran trwdn{k} when v(xcore.xtm.rwldn)=$&halfv rise=1 td={t_rise:.0f}n")
+        w(f"meas tran vrwld{k} find v(xcore.rwld) at=trwdn{k}")
+        w(f"let rwld_trip{k}_pct = 100*vrwld{k}/vddc")
+    w(f"let sense_trip_pct = sense_trip{reads[0]}_pct")
+    for k in reads[1:]:
+        w(f"let sense_trip_pct = (sense_trip_pct + sense_trip{k}_pct + abs(sense_trip_pct - sense_trip{k}_pct))/2")
+    w(f"let rwld_trip_pct = rwld_trip{first}_pct")
+    for k, _, _, _ in acc[1:]:
+        w(f"let rwld_trip_pct = (rwld_trip_pct + rwld_trip{k}_pct + abs(rwld_trip_pct - rwld_trip{k}_pct))/2")
+    w("* The read buffers' register clock must be back below 10% of VDD well before the next")
+    w("* precharge ends: the precharge phase (PRE_N below 90% to its rise at the next CLK) over the")
+    w("* time from its start to ck low, at least 2")
+    margins = []
+    for k in reads:
+        if k + 1 >= len(seq):
+            continue
+        t_rise = cycle_rise_ns(k, period_ns)
+        t_next = cycle_rise_ns(k + 1, period_ns)
+        w(f"meas tran tpstart{k} when v(xcore.pre_n)=$&high90 fall=1 td={t_rise:.0f}n")
+        w(f"meas tran tcklow{k} when v(xcore.xcol0.xrb.ck)=$&low10 fall=1 td={t_rise:.0f}n")
+        w(f"meas tran tpend{k} when v(xcore.pre_n)=$&high90 rise=1 td={t_next:.0f}n")
+        w(f"let ck_margin{k} = (tpend{k} - tpstart{k})/(tcklow{k} - tpstart{k})")
+        margins.append(k)
+    w(f"let ck_margin_min = ck_margin{margins[0]}")
+    for k in margins[1:]:
+        w(f"let ck_margin_min = (ck_margin_min + ck_margin{k} - abs(ck_margin_min - ck_margin{k}))/2")
     w("")
 
     # overlap as a waveform product
@@ -172,7 +210,8 @@ def control(seq, period_ns=PERIOD_NS):
     for name, value in [("clk_wlen_ns", "wlen_worst"), ("overlap_ns", "overlap_sum"),
                         ("pre_wl_gap_ns", "fall_gap_min"), ("pre_wl_rise_gap_ns", "rise_gap_min"),
                         ("wwl_peak_unsel_pct", "wwl_peak_pct"), ("timing_errors", "error_count"),
-                        ("sense_ns", "sense_worst")]:
+                        ("sense_ns", "sense_worst"), ("sense_trip_pct", "sense_trip_pct"),
+                        ("rwld_trip_pct", "rwld_trip_pct"), ("ck_return_margin", "ck_margin_min")]:
         w(f"let {name} = {value} + all_measured")
         w(f"print {name}")
     w(".endc")
