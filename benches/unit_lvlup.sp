@@ -1,24 +1,28 @@
-unit_lvlup: level shifter delay and supply current
+unit_lvlup: level shifter delay, energy per flip and static supply current
 .include $ROOT/cells/lvlup.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* drive inverter, as a read buffer's last stage
-.subckt benchinv A Y VDD VSS
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* the read buffer's output stage (cells/readbuf.spice): Q is s1 inverted, QB is Q inverted
+.subckt rbout A Y VDD VSS
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-.ends benchinv
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+.ends rbout
 
 .csparam vddc={vdd}
 .csparam vdddc={vddd}
+* the shifter on its own VDDD source, as in the macro, so its share is taken apart from the load's
 VVDD vdd 0 {vdd}
+VVDDQ vdddq 0 {vddd}
 VVDDD vddd 0 {vddd}
 
-* IN rises at 1 us and falls at 4 us
-VS s 0 PWL(0 {vdd} 1u {vdd} 1.01u 0 4u 0 4.01u {vdd})
-VSB sb 0 PWL(0 0 1u 0 1.01u {vdd} 4u {vdd} 4.01u 0)
-XI1 s in vdd 0 benchinv
-XI2 sb inb vdd 0 benchinv
-XDUT in inb out vdd vddd 0 lvlup
+* s1 falls at 1 us (IN rises) and rises at 4 us (IN falls), 10 ns edges
+VS s1 0 PWL(0 {vdd} 1u {vdd} 1.01u 0 4u 0 4.01u {vdd})
+XQ1 s1 in vdd 0 rbout
+XQ2 in inb vdd 0 rbout
+* Q and QB wiring from the read buffer, about 20 um each
+Cin in 0 {cwire*0.2f*20}
+Cinb inb 0 {cwire*0.2f*20}
+XDUT in inb out vdd vdddq 0 lvlup
 * next stage: one kit buffer on VDDD, and what it drives
 XL out 0 0 vddd vddd q sky130_fd_sc_hd__buf_2
 CL q 0 {cwire*0.2f*50}
@@ -33,17 +37,34 @@ meas tran t_inf when v(in)=$&half fall=1
 meas tran t_outf when v(out)=$&halfd fall=1
 meas tran t_inbf when v(inb)=$&half fall=1
 meas tran t_inbr when v(inb)=$&half rise=1
-meas tran i_vddd_hi avg i(vvddd) from=3.5u to=3.95u
-meas tran i_vddd_lo avg i(vvddd) from=6.3u to=6.95u
+* settled states, 2.5 us after each edge
+meas tran i_vddd_hi avg i(vvddq) from=3.5u to=3.95u
+meas tran i_vddd_lo avg i(vvddq) from=6.3u to=6.95u
+meas tran i_vdd_hi avg i(vvdd) from=3.5u to=3.95u
+meas tran i_vdd_lo avg i(vvdd) from=6.3u to=6.95u
 meas tran v_out_hi avg v(out) from=3.5u to=3.95u
 meas tran v_out_lo avg v(out) from=6.3u to=6.95u
+* charge of each flip, from 50 ns before the edge to 1 us after it
+meas tran q_vddd_r integ i(vvddq) from=0.95u to=2u
+meas tran q_vddd_f integ i(vvddq) from=3.95u to=5u
+meas tran q_vdd_r integ i(vvdd) from=0.95u to=2u
+meas tran q_vdd_f integ i(vvdd) from=3.95u to=5u
 * from the first of IN and INB to cross
 let rise_ns = (t_outr - min(t_inr, t_inbf))*1e9
 let fall_ns = (t_outf - min(t_inf, t_inbr))*1e9
 let vddd_na_hi = -i_vddd_hi*1e9
 let vddd_na_lo = -i_vddd_lo*1e9
+let vdd_na_hi = -i_vdd_hi*1e9
+let vdd_na_lo = -i_vdd_lo*1e9
 let out_hi_pct = v_out_hi/vdddc*100
 let out_lo_pct = v_out_lo/vdddc*100
-print rise_ns fall_ns vddd_na_hi vddd_na_lo out_hi_pct out_lo_pct
+* energy a flip in fJ: the shifter's VDDD, and VDD (the read buffer's output stage and the
+* shifter's input gates)
+let e_rise_fj = -q_vddd_r*vdddc*1e15
+let e_fall_fj = -q_vddd_f*vdddc*1e15
+let e_vdd_rise_fj = -q_vdd_r*vddc*1e15
+let e_vdd_fall_fj = -q_vdd_f*vddc*1e15
+print rise_ns fall_ns e_rise_fj e_fall_fj e_vdd_rise_fj e_vdd_fall_fj
+print vddd_na_hi vddd_na_lo vdd_na_hi vdd_na_lo out_hi_pct out_lo_pct
 .endc
 .end

@@ -165,3 +165,44 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   back without error (16 errors before). Not yet in cells/readbuf.spice; listed in signoff/pending.
 - Run: timing bench at ss_cold with inner nodes saved (development run); macro, window and wake
   at ss_cold and sf_cold in the clean-clone sign-off run.
+
+## 20. Read energy, attempt 1: mirror pull-ups, two input NMOS a side
+- Symptom: the first form of the new shifter still took 61 fJ a rising flip at tt from VDDD (unit bench;
+  the current-limited pair took 161 fJ on the same bench).
+- Cause: each side was pulled down straight by an input NMOS and up by a current mirror from the
+  other input, its diode branch cut by the latch; but the input NMOS pulling zb down still
+  fought the keeper (pfet_01v8_hvt 0.42/0.5, on while z was low) until the mirror had lifted z
+  (11 fJ), and zb fell slowly into the output inverter (18 fJ).
+- Fix: attempt 2.
+- Run: benches/unit_lvlup.sp at tt, with the VDDD supply split by branch in a development copy.
+
+## 21. Read energy, attempt 2: pull-downs through the input NMOS
+- Symptom: 45 fJ a rising flip at tt; 2.4 nA from VDDD at ff_hot in one static state, 1.1 nA at
+  tt.
+- Cause: each side now falls through the other side's pull-down (gate on the side that rose) in
+  series with the one input NMOS, so the keeper never fights; but the diode at L 1 against a
+  mirror at L 0.35 multiplies the armed input NMOS's leakage about 300 times in weak inversion.
+- Fix: attempt 3.
+- Run: benches/unit_lvlup.sp at tt and ff_hot.
+
+## 22. Read energy, attempt 3: crowbar in the output inverter at fs_cold
+- Symptom: 37 fJ a rising flip at tt, but 158 fJ and 62 ns at fs_cold.
+- Cause: zb falls through the input NMOS (172 nA at fs_cold) over some 50 ns; the output
+  inverter's pull-up, pfet_01v8_hvt 0.42/0.15 (fast at fs), conducts against its NMOS for most
+  of that fall.
+- Fix: output pull-up at L 0.35 (58 fJ at fs_cold). pfet_01v8_hvt at W 0.42 and L 0.45 to 0.6
+  stops ss runs in the model's parameter check, and L 0.4 leaks 6 uA at ss_cold: L 0.35 it is.
+- Run: benches/unit_lvlup.sp at tt and fs_cold, and at ss_cold for the model check.
+
+## 23. Read energy, attempt 4: the macro within its limit at tt
+- Symptom: none left at tt: the macro read 0xFFFF after 0x0000 for 1.65 pJ (limit 2): 1.12 pJ
+  from VDD, 0.54 pJ from the level shifters' VDDD (3.9 pJ, 1.3 and 2.6, before), with 0 errors
+  and 124 ns access. The aim of 0.3 pJ for the shifters is not reached.
+- Cause of what is left: a rising flip charges z through the mirror (20 fJ at tt, the diode
+  branch's share included) and OUT with the kit buffer's input (9 fJ); 29 fJ a flip on the unit
+  bench, 34 fJ in the macro, where the read's window also holds the other edges of Q and QB.
+- Fix: the cell as it stands: diode 0.42/1 into a mirror 0.84/0.35, minimum keepers, output
+  pull-up at L 0.35, wiring estimated at 6 um on z and zb. Static VDDD current 0.09 and 0.74 nA
+  a shifter at ff_hot; standby_total 0.286 uA at ff_hot (0.283 before).
+- Run: benches/unit_lvlup.sp at the five corners and four crossings; macro at tt and standby at
+  ff_hot through signoff/sram.toml (`signoff sim`, development runs).

@@ -24,7 +24,7 @@ signoff/pending).
 | R8 | sf/fs swapped against the kit's header | write bench at every corner prints flip_ns and write_ns apart | open: flip 5 to 51 ns everywhere, but the settle misses at ss_cold (388 ns) and sf_cold (819 ns), the worst corner as measured (failures 7) |
 | R9 | pull-ups slow at sf_cold | every block sized at the worse of ss/fs cold and sf cold (device tables); macro at sf_cold in the corner run | macro per-stage measures at sf_cold not built yet (pending) |
 | R10 | MP10 left out moves the bitline 2 to 9%, 40% row still passes | swing bench prints level_shift_pct (own row level_shift, met: under 0.01% of VDD); fault tests/faults/no_mp10.patch aimed at it | open: the fault is not caught. With a self-timed read of 25 to 600 ns the ports' leakage moves RBL by well under a millivolt with or without MP10 (0.005% against 0.007% of VDD at ff_hot); listed in signoff/pending |
-| R11 | energy on checkerboards misses bitlines and level shifters | macro energy of the 0xFFFF read after 0x0000, CLK rise to rise, VDD plus the level shifters' VDDD | open: 3.9 pJ at tt (limit 2), 2.6 pJ of it in the level shifters (failures 18) |
+| R11 | energy on checkerboards misses bitlines and level shifters | macro energy of the 0xFFFF read after 0x0000, CLK rise to rise, VDD plus the level shifters' VDDD | closed at tt: 1.65 pJ (limit 2), 0.54 pJ of it in the level shifters, after their change to a latch flipped by self-cut mirrors (failures 18 and 20 to 23; macro at tt, development run) |
 | R12 | the macro may take 12 to 40 min a corner | macro timed at tt before the other benches; the step limit set apart from the print step; six runs at a time (`make test`, SIGNOFF_JOBS) | closed: a whole-core run holds 2.9 GB; the macro takes about 25 min a corner, wake 25, lowv (12 us clock) 32, window 8 to 17, timing 5, standby 3.5, swing and write about 1 (clean-clone runs, six at a time); the whole CI took 60 min |
 | R13 | read_access must hold on the extracted column | drawn column and its layout key | not built (pending) |
 | R14 | parked RBL with MP10 on VDD holds 1,100 ports biased | MP10's source on RVDD, parked; standby bench prints the read ports' share with RVDD parked and not | closed: 1.8 nA parked against 20.9 nA not parked at ff_hot; the whole core 0.28 uA |
