@@ -115,12 +115,12 @@ def control(seq, period_ns=PERIOD_NS):
         w(f"meas tran trwdn{k} when v(xcore.xtm.rwldn)=$&halfv rise=1 td={t_rise:.0f}n")
         w(f"meas tran vrwld{k} find v(xcore.rwld) at=trwdn{k}")
         w(f"let rwld_trip{k}_pct = 100*vrwld{k}/vddc")
-    w(f"let sense_trip_pct = sense_trip{reads[0]}_pct")
+    w(f"let sense_trip_worst = sense_trip{reads[0]}_pct")
     for k in reads[1:]:
-        w(f"let sense_trip_pct = (sense_trip_pct + sense_trip{k}_pct + abs(sense_trip_pct - sense_trip{k}_pct))/2")
-    w(f"let rwld_trip_pct = rwld_trip{first}_pct")
+        w(f"let sense_trip_worst = (sense_trip_worst + sense_trip{k}_pct + abs(sense_trip_worst - sense_trip{k}_pct))/2")
+    w(f"let rwld_trip_worst = rwld_trip{first}_pct")
     for k, _, _, _ in acc[1:]:
-        w(f"let rwld_trip_pct = (rwld_trip_pct + rwld_trip{k}_pct + abs(rwld_trip_pct - rwld_trip{k}_pct))/2")
+        w(f"let rwld_trip_worst = (rwld_trip_worst + rwld_trip{k}_pct + abs(rwld_trip_worst - rwld_trip{k}_pct))/2")
     w("* The read buffers' register clock must be back below 10% of VDD well before the next")
     w("* precharge ends: the precharge phase (PRE_N below 90% to its rise at the next CLK) over the")
     w("* time from its start to ck low, at least 2")
@@ -210,8 +210,8 @@ def control(seq, period_ns=PERIOD_NS):
     for name, value in [("clk_wlen_ns", "wlen_worst"), ("overlap_ns", "overlap_sum"),
                         ("pre_wl_gap_ns", "fall_gap_min"), ("pre_wl_rise_gap_ns", "rise_gap_min"),
                         ("wwl_peak_unsel_pct", "wwl_peak_pct"), ("timing_errors", "error_count"),
-                        ("sense_ns", "sense_worst"), ("sense_trip_pct", "sense_trip_pct"),
-                        ("rwld_trip_pct", "rwld_trip_pct"), ("ck_return_margin", "ck_margin_min")]:
+                        ("sense_ns", "sense_worst"), ("sense_trip_pct", "sense_trip_worst"),
+                        ("rwld_trip_pct", "rwld_trip_worst"), ("ck_return_margin", "ck_margin_min")]:
         w(f"let {name} = {value} + all_measured")
         w(f"print {name}")
     w(".endc")

@@ -68,13 +68,13 @@ XSF2 sc s2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.063 ps=1
 XSF3 s1 ckb sd VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.8 as=0.063 ad=0.1218 ps=0.3 pd=1.42
 XSF4 sd s2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.063 ps=1.42 pd=0.3
 
-* outputs: s1 follows o2, which is low for a one, so Q is s1 inverted
-* Q and QB drive the level shifter's 6/1 input gates, about 50 fF each, and hold through
-* standby, so they pull up from VDD: pfet_01v8_lvt at L 1 gives 97 nA/um at ss_cold and 36 at
-* sf_cold (pfet_01v8 at L 0.15: 11 and 6.9, which left Q 1 us late at ss_cold) and leaks
-* 2.1 nA/um at ff_hot, as pfet_01v8 at L 0.15 does (1.8).
+* outputs: s1 follows o2, which is low for a one, so Q is s1 inverted and QB is s2 inverted
+* Q and QB drive the level shifter's inputs (about 1 fF each, and wire) and hold through standby,
+* so they pull up from VDD: pfet_01v8_lvt at L 1 gives 97 nA/um at ss_cold and 36 at sf_cold
+* (pfet_01v8 at L 0.15: 11 and 6.9) and leaks 2.1 nA/um at ff_hot. QB comes from s2, not from
+* Q, so it does not lag Q by a stage.
 XQ1N Q s1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XQ1P Q s1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XQ2N QB Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XQ2P QB Q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XQ1P Q s1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XQ2N QB s2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XQ2P QB s2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends readbuf

@@ -79,7 +79,42 @@ def fake_deck(cycles, glitches, q_words):
             lines.append(f"V{n} {n} vss " + pulses(nodes[n], VDD))
         else:
             lines.append(f"V{n} {n} vss 0")
+    # detector outputs, TBL and one read buffer's register clock, for the trip and margin figures
+    tbl = [(0.0, VDD)]
+    tdet = [(0.0, 0.0)]
+    rwldn = [(0.0, VDD)]
+    ck = [(0.0, 0.0)]
+    for k, c in enumerate(cycles):
+        if "kind" not in c:
+            continue
+        r, f = rise[k], fall[k]
+        down = f if c["kind"] == "w" else r
+        t_rwld_fall = down + c["dw_down"]
+        t50 = t_rwld_fall + c.get("rwd_frac", 0.5) * EDGE
+        rwldn += [(r + c["dw_up"] + 1.0, VDD), (r + c["dw_up"] + 1.0 + EDGE, 0.0),
+                  (t50 - EDGE / 2, 0.0), (t50 + EDGE / 2, VDD)]
+        if c["kind"] == "r":
+            t0 = r + c["dw_up"]
+            tbl += [(t0, VDD), (t0 + c["tbl_fall"], 0.0), (f + 100.0, 0.0), (f + 100.0 + EDGE, VDD)]
+            t_det = r + c["tdet"]
+            tdet += [(t_det, 0.0), (t_det + EDGE, VDD), (f + 120.0, VDD), (f + 120.0 + EDGE, 0.0)]
+            t_ck = r + c["sense"] + 50.0
+            t_ckf = f + c.get("pre_down", 50.0) + c["ck_low"]
+            ck += [(t_ck, 0.0), (t_ck + EDGE, VDD), (t_ckf, VDD), (t_ckf + EDGE, 0.0)]
+    lines.append("V_tbl tbl vss " + pwl(tbl))
+    lines.append("XTM vss faketm")
+    lines.append("XCOL0 vss fakecol")
     lines.append(".ends fakecore")
+    lines.append(".subckt faketm vss")
+    lines.append("V_tdet tdet vss " + pwl(tdet))
+    lines.append("V_rwldn rwldn vss " + pwl(rwldn))
+    lines.append(".ends faketm")
+    lines.append(".subckt fakerb vss")
+    lines.append("V_ck ck vss " + pwl(ck))
+    lines.append(".ends fakerb")
+    lines.append(".subckt fakecol vss")
+    lines.append("XRB vss fakerb")
+    lines.append(".ends fakecol")
     lines.append("XCORE 0 fakecore")
     reads = [k for k, c in enumerate(cycles) if c.get("kind") == "r"]
     for i in range(16):
@@ -99,13 +134,20 @@ def fake_deck(cycles, glitches, q_words):
 # case A: worst WLEN and SENSE in the second access of each kind, PRE_N falls 7.16 ns into the
 # tail of WWL0 (cycle 0), RWL5 rises 3.16 ns before PRE_N is at 90% (cycle 3), WWL5 glitches to
 # 0.1 V during the row-0 write, and bit 3 of the row-5 read is wrong
+# The detectors: TBL falls over 400 ns from RWLD's rise; tdet is at 50% 300.1 ns into that
+# (TBL at 24.975% of VDD) in read 2 and 340.1 ns (14.975%) in read 3; rwldn is at 50% a quarter,
+# half, three quarters and half into RWLD's 0.2 ns fall (75, 50, 25, 50%). The register clock is
+# below 10% 980.16 ns into a precharge of 1960.16 ns after read 2 (margin 2.0) and 490.16 ns
+# after read 3 (4.0).
 CASE_A = [
-    {"kind": "w", "row": 0, "wlen": 40, "wl_up": 45, "wl_down": 57, "dw_up": 45, "dw_down": 30},
+    {"kind": "w", "row": 0, "wlen": 40, "wl_up": 45, "wl_down": 57, "dw_up": 45, "dw_down": 30,
+     "rwd_frac": 0.25},
     {"kind": "w", "row": 5, "wlen": 60, "wl_up": 65, "wl_down": 20, "dw_up": 65, "dw_down": 30},
     {"kind": "r", "row": 0, "wlen": 30, "wl_up": 35, "wl_down": 510, "dw_up": 35,
-     "dw_down": 520, "sense": 400},
+     "dw_down": 520, "sense": 400, "tbl_fall": 400, "tdet": 335.0, "rwd_frac": 0.75,
+     "ck_low": 980.0},
     {"kind": "r", "row": 5, "wlen": 50, "wl_up": 7, "wl_down": 510, "dw_up": 55,
-     "dw_down": 520, "sense": 420},
+     "dw_down": 520, "sense": 420, "tbl_fall": 400, "tdet": 395.0, "ck_low": 490.0},
     {},
 ]
 GLITCH_A = {"wwl5": (cycle_rise_ns(0) + HALF + 2, cycle_rise_ns(0) + HALF + 10, 0.1)}
@@ -113,22 +155,27 @@ Q_A = {2: 0xAAAA, 3: 0x5555 ^ 0x0008}
 
 # case B: the worst WLEN, SENSE and smallest gap in the first access of each kind instead, no
 # overlap, WWL0 glitches to 50 mV during the row-5 write, every bit right
+# The same figures with the worst in the other access: TBL at 14.975% in read 2 and 24.975% in
+# read 3, rwldn's trip 25, 50, 50 and 75%, the clock's margin 4.0 after read 2 and 3.0 after read 3
+# (below 10% 653.227 + 0.16 ns into 1960.16 ns).
 CASE_B = [
     {"kind": "w", "row": 0, "wlen": 70, "wl_up": 75, "wl_down": 20, "dw_up": 75, "dw_down": 30,
-     "pre_down": 60},
+     "pre_down": 60, "rwd_frac": 0.75},
     {"kind": "w", "row": 5, "wlen": 40, "wl_up": 45, "wl_down": 20, "dw_up": 45, "dw_down": 25,
      "pre_down": 37},
     {"kind": "r", "row": 0, "wlen": 30, "wl_up": 35, "wl_down": 510, "dw_up": 35,
-     "dw_down": 520, "sense": 450},
+     "dw_down": 520, "sense": 450, "tbl_fall": 400, "tdet": 375.0, "ck_low": 490.0},
     {"kind": "r", "row": 5, "wlen": 50, "wl_up": 55, "wl_down": 510, "dw_up": 55,
-     "dw_down": 520, "sense": 420},
+     "dw_down": 520, "sense": 420, "tbl_fall": 400, "tdet": 355.0, "rwd_frac": 0.25,
+     "ck_low": 653.227},
     {},
 ]
 GLITCH_B = {"wwl0": (cycle_rise_ns(1) + HALF + 2, cycle_rise_ns(1) + HALF + 10, 0.05)}
 Q_B = {2: 0xAAAA, 3: 0x5555}
 
 FIGURES = ["clk_wlen_ns", "overlap_ns", "pre_wl_gap_ns", "pre_wl_rise_gap_ns",
-           "wwl_peak_unsel_pct", "timing_errors", "sense_ns"]
+           "wwl_peak_unsel_pct", "timing_errors", "sense_ns", "sense_trip_pct", "rwld_trip_pct",
+           "ck_return_margin"]
 
 
 def test_deck_is_current():
@@ -163,6 +210,9 @@ def test_case_a(tmp_path):
     assert fig["overlap_ns"] == pytest.approx(10.32, abs=1.0)
     assert fig["wwl_peak_unsel_pct"] == pytest.approx(100 * 0.1 / 0.6, abs=0.1)
     assert fig["timing_errors"] == 1
+    assert fig["sense_trip_pct"] == pytest.approx(24.975, abs=0.01)
+    assert fig["rwld_trip_pct"] == pytest.approx(75.0, abs=0.5)
+    assert fig["ck_return_margin"] == pytest.approx(2.0, abs=0.005)
 
 
 def test_case_b(tmp_path):
@@ -178,6 +228,18 @@ def test_case_b(tmp_path):
     # WWL0's own write (cycle 0) at full VDD is not counted, its glitch in cycle 1 is
     assert fig["wwl_peak_unsel_pct"] == pytest.approx(100 * 0.05 / 0.6, abs=0.1)
     assert fig["timing_errors"] == 0
+    assert fig["sense_trip_pct"] == pytest.approx(24.975, abs=0.01)
+    assert fig["rwld_trip_pct"] == pytest.approx(75.0, abs=0.5)
+    assert fig["ck_return_margin"] == pytest.approx(3.0, abs=0.005)
+
+
+def test_detector_that_never_fires_prints_no_figure(tmp_path):
+    cycles = [dict(c) for c in CASE_B]
+    cycles[3]["tdet"] = 5000.0
+    out, fig = run(tmp_path, fake_deck(cycles, GLITCH_B, Q_B))
+    assert "Error" in out
+    for name in FIGURES:
+        assert name not in fig
 
 
 def test_missing_edge_prints_no_figure(tmp_path):
