@@ -1,0 +1,627 @@
+#!/usr/bin/env python3
+"""Drawn column of the SRAM: the bitcell, the 16-cell array with its dummies, precharge and park.
+
+    python3 layout/column.py [--out build/gds] [--lvs build/lvs]
+
+writes build/gds/bitcell.gds, build/gds/array.gds and build/gds/column.gds, and the
+netlists that LVS compares them with (build/lvs/*.spice: the cells' SPICE with the estimated
+wire capacitors left out, since the drawn wires replace them).
+
+Device sizes come from the cells' SPICE files (cells/bitcell.spice, cells/column.spice), so
+the drawing follows a resize; the generator spaces the devices from their W and L.
+Coordinates are in um: x along the wordlines, y along the bitlines.
+"""
+import argparse
+import os
+import re
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ---- device table -----------------------------------------------------------------------------
+# Every device the layout draws, by block, read from the cells' SPICE (W, L in um).
+BLOCKS = {
+    "bitcell": ("cells/bitcell.spice", "bitcell",
+                ["XMPQ", "XMPQB", "XMNQ", "XMNQB", "XMAQ", "XMAQB",
+                 "XMR1", "XMR2", "XMR3", "XMP10"]),
+    "column": ("cells/column.spice", "column", ["XMPRE", "XMPARK"]),
+}
+
+
+def read_devices(path, subckt):
+    """Devices of one subcircuit: name -> dict(model, nets, w, l)."""
+    devices, inside, lines = {}, False, []
+    with open(os.path.join(ROOT, path)) as f:
+        for raw in f:
+            line = raw.rstrip("\n")
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == subckt
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].upper().startswith("XM"):
+            params = dict(re.findall(r"(\w+)=([^\s]+)", line))
+            nets = [w for w in words[1:] if "=" not in w]
+            devices[words[0]] = {"model": nets[-1], "nets": nets[:-1],
+                                 "w": float(params["w"]), "l": float(params["l"])}
+    return devices
+
+
+def device_table():
+    table = {}
+    for block, (path, subckt, names) in BLOCKS.items():
+        found = read_devices(path, subckt)
+        for name in names:
+            if name not in found:
+                sys.exit(f"{path}: device {name} of {subckt} not found")
+            table[name] = found[name]
+    return table
+
+
+DEV = device_table()
+
+# ---- layers (GDS layer, datatype) and rules (sky130 logic rules, um) ----------------------------
+L_NWELL, L_DIFF, L_TAP = (64, 20), (65, 20), (65, 44)
+L_POLY, L_LICON, L_NPC = (66, 20), (66, 44), (95, 20)
+L_LI, L_MCON, L_M1, L_VIA, L_M2, L_VIA2, L_M3 = (67, 20), (67, 44), (68, 20), (68, 44), \
+    (69, 20), (69, 44), (70, 20)
+L_NSDM, L_PSDM, L_LVTN = (93, 44), (94, 20), (125, 44)
+LABEL = {L_LI: (67, 5), L_M1: (68, 5), L_M2: (69, 5), L_M3: (70, 5)}
+PIN = {L_LI: (67, 16), L_M1: (68, 16), L_M2: (69, 16), L_M3: (70, 16)}
+
+CT = 0.17              # licon and mcon side
+CT_GATE = 0.055        # licon to gate
+DIFF_END = 0.06        # diffusion past an end contact
+DIFF_SP = 0.27         # diffusion and tap spacing
+POLY_SP = 0.21
+ENDCAP = 0.13          # poly past diffusion
+PC_DIFF = 0.19         # poly contact to diffusion
+PC_PDIFF = 0.235       # poly contact to p diffusion (with its implant)
+PC_ENC, PC_ENC2 = 0.05, 0.08   # poly around a poly contact
+LI_ENC = 0.085         # li past a licon on two opposite sides (0.08, kept above li's area rule)
+LI_SP = 0.17
+IMP_ENC = 0.125        # nsdm/psdm around diffusion
+NW_ENC = 0.18          # nwell around p diffusion and n tap
+NW_NDIFF = 0.34        # nwell to n diffusion
+LVT_ENC = 0.18         # lvtn around an lvt gate, and from a standard gate
+NPC_ENC = 0.10
+TAP_HALF = 0.13        # tap strips are centred on the cell's edge
+TAP_INSET = 0.2        # and stop this far from its sides
+M1_PAD, M2_PAD = 0.32, 0.37    # pads that hold every via enclosure
+M2_W, M3_W = 0.14, 0.33
+
+
+def q5(v):
+    """Snap to the 5 nm grid."""
+    return round(round(v / 0.005) * 0.005, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((q5(min(x0, x1)), q5(min(y0, y1))),
+                             (q5(max(x0, x1)), q5(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def box(cell, layer, xc, yc, wx, wy):
+    rect(cell, layer, xc - wx / 2, yc - wy / 2, xc + wx / 2, yc + wy / 2)
+
+
+def label(cell, layer, text, x, y):
+    lay, dt = LABEL[layer]
+    cell.add(gdstk.Label(text, (q5(x), q5(y)), layer=lay, texttype=dt))
+
+
+def is_lvt(name):
+    return DEV[name]["model"].endswith("_lvt")
+
+
+def is_p(name):
+    return "pfet" in DEV[name]["model"]
+
+
+# ---- contacts and vias -----------------------------------------------------------------------
+def diff_contact(cell, x, y):
+    """licon on diffusion with its li pad (li runs along y)."""
+    box(cell, L_LICON, x, y, CT, CT)
+    box(cell, L_LI, x, y, CT, CT + 2 * LI_ENC)
+
+
+def poly_contact(cell, x, y, li_along_x=True):
+    """licon on poly: the poly pad, npc, and an li pad."""
+    box(cell, L_LICON, x, y, CT, CT)
+    box(cell, L_POLY, x, y, CT + 2 * PC_ENC, CT + 2 * PC_ENC2)
+    if li_along_x:
+        box(cell, L_LI, x, y, CT + 2 * LI_ENC, CT)
+    else:
+        box(cell, L_LI, x, y, CT, CT + 2 * LI_ENC)
+
+
+def mcon(cell, x, y):
+    """li to met1: mcon and a met1 pad that also holds a via."""
+    box(cell, L_MCON, x, y, CT, CT)
+    box(cell, L_M1, x, y, M1_PAD, M1_PAD)
+
+
+def via1(cell, x, y):
+    box(cell, L_VIA, x, y, 0.15, 0.15)
+    box(cell, L_M1, x, y, M1_PAD, M1_PAD)
+    box(cell, L_M2, x, y, 0.26, M1_PAD)
+
+
+def via2(cell, x, y):
+    box(cell, L_VIA2, x, y, 0.2, 0.2)
+    box(cell, L_M2, x, y, M2_PAD, M2_PAD)
+    box(cell, L_M3, x, y, M3_W, M3_W + 0.04)
+
+
+def stack_to_m3(cell, x, y):
+    """met1 to met3 at one point (the met1 pad is the caller's)."""
+    via1(cell, x, y)
+    via2(cell, x, y)
+
+
+# ---- device generator ------------------------------------------------------------------------
+class Strip:
+    """A row of devices in series on one diffusion strip, channel along x.
+
+    items: ("c", x) a contacted node centred at x (its contact is drawn apart, by the
+    caller), ("n", x) a node without contact, ("g", x, name) the gate of device name centred
+    at x. Diffusion is bottom-aligned at y0; each gate is as wide as its W, a node as the
+    wider of its neighbours.
+    """
+
+    def __init__(self, cell, y0, items, pmos):
+        self.y0, self.items, self.pmos = y0, items, pmos
+        self.gates = {}
+        widths = []
+        for i, it in enumerate(items):
+            if it[0] == "g":
+                widths.append(DEV[it[2]]["w"])
+            else:
+                near = [DEV[items[j][2]]["w"] for j in (i - 1, i + 1)
+                        if 0 <= j < len(items) and items[j][0] == "g"]
+                widths.append(max(near))
+        # x extent of each item
+        spans = []
+        for i, it in enumerate(items):
+            if it[0] == "g":
+                half = DEV[it[2]]["l"] / 2
+                spans.append((it[1] - half, it[1] + half))
+            else:
+                left = items[i - 1] if i > 0 else None
+                right = items[i + 1] if i + 1 < len(items) else None
+                x0 = it[1] - CT / 2 - DIFF_END if left is None else \
+                    left[1] + DEV[left[2]]["l"] / 2
+                x1 = it[1] + CT / 2 + DIFF_END if right is None else \
+                    right[1] - DEV[right[2]]["l"] / 2
+                spans.append((x0, x1))
+        self.x0, self.x1 = spans[0][0], spans[-1][1]
+        self.top = y0 + max(widths)
+        for i, ((x0, x1), w, it) in enumerate(zip(spans, widths, items)):
+            if it[0] == "g":
+                rect(cell, L_DIFF, x0, y0, x1, y0 + w)
+                self.gates[it[2]] = (it[1], DEV[it[2]]["l"], y0, y0 + w)
+                continue
+            # a node steps at its centre from one gate's W to the other's, clear of both gates
+            wl = DEV[items[i - 1][2]]["w"] if i > 0 else w
+            wr = DEV[items[i + 1][2]]["w"] if i + 1 < len(items) else w
+            rect(cell, L_DIFF, x0, y0, it[1], y0 + wl)
+            rect(cell, L_DIFF, it[1], y0, x1, y0 + wr)
+            widths[i] = min(wl, wr)
+        self.widths = dict((it[1], w) for it, w in zip(items, widths) if it[0] != "g")
+
+    def node_y(self, x):
+        """Centre of the contacted node at x."""
+        return self.y0 + self.widths[x] / 2
+
+    def gate(self, cell, name, y_from=None, y_to=None):
+        """Draw a gate's poly over the diffusion with its endcaps, stretched to y_from, y_to."""
+        x, l, g0, g1 = self.gates[name]
+        y0 = g0 - ENDCAP if y_from is None else min(y_from, g0 - ENDCAP)
+        y1 = g1 + ENDCAP if y_to is None else max(y_to, g1 + ENDCAP)
+        rect(cell, L_POLY, x - l / 2, y0, x + l / 2, y1)
+
+
+# ---- bitcell -----------------------------------------------------------------------------------
+def bitcell_plan():
+    """x of every contact and gate column, and y of every row, from the device sizes."""
+    L = {n: DEV[n]["l"] for n in DEV}
+    p = {}
+    wide = 2 * (LI_ENC + CT / 2 + LI_SP + CT / 2)   # poly-contact li pad beside an li column
+    step = CT / 2 + CT_GATE                          # contact centre to gate edge
+    # read stack, RBL on the left
+    p["rbl"] = 0.0
+    p["r1"] = p["rbl"] + step + L["XMR1"] / 2
+    p["a"] = p["r1"] + wide / 2                      # RWL's pad (x r1) and q's pad (x r2) beside a
+    p["r2"] = p["a"] + wide / 2
+    p["r3"] = p["r2"] + L["XMR2"] / 2 + POLY_SP + L["XMR3"] / 2
+    p["vss_r"] = p["r3"] + L["XMR3"] / 2 + step
+    # latch with its write access
+    p["wbl"] = p["vss_r"] + 2 * (CT / 2 + DIFF_END) + DIFF_SP
+    lp = max(L["XMNQ"], L["XMPQ"])
+    p["aq"] = p["wbl"] + step + L["XMAQ"] / 2
+    p["q"] = p["aq"] + max(L["XMAQ"] / 2 + step, wide / 2)
+    p["g1"] = max(p["q"] + wide / 2, p["aq"] + L["XMAQ"] / 2 + 2 * LVT_ENC + lp / 2)
+    # the two latch gates' poly pads sit on different tracks but nearly touch in y
+    p["vss"] = p["g1"] + max(lp / 2 + step, (CT + 2 * PC_ENC + POLY_SP) / 2)
+    p["g2"] = 2 * p["vss"] - p["g1"]
+    p["qb"] = p["g2"] + wide / 2
+    p["aqb"] = p["qb"] + (p["q"] - p["aq"])
+    p["wblb"] = p["aqb"] + step + L["XMAQB"] / 2
+    # bitline tracks (met2) and the cell's edges
+    # RBL runs straight over its contacts; RVDD beside the read stack, clear of RWL's via
+    p["rbl_m2"] = p["rbl"]
+    p["rvdd_m2"] = p["a"] + 0.3
+    p["left"] = p["rbl"] - CT / 2 - DIFF_END - NW_ENC
+    p["right"] = p["wblb"] + CT / 2 + DIFF_END + DIFF_SP / 2
+    # rows
+    wn = max(DEV[n]["w"] for n in DEV if n in BITCELL_N)
+    wp = max(DEV[n]["w"] for n in DEV if n in BITCELL_P)
+    p["yn"] = TAP_HALF + DIFF_SP
+    p["yn_top"] = p["yn"] + wn
+    p["t1"] = p["yn_top"] + PC_DIFF + CT / 2          # poly contacts, lower track (q)
+    p["t2"] = p["t1"] + CT + LI_SP                     # upper track (qb, wordlines)
+    p["yp"] = p["t2"] + CT / 2 + PC_PDIFF
+    p["yp"] = max(p["yp"], p["yn_top"] + NW_NDIFF + NW_ENC)
+    p["yp_top"] = p["yp"] + wp
+    p["h"] = p["yp_top"] + DIFF_SP + TAP_HALF
+    p["ywwl"] = p["yn"] + 0.2
+    return {k: q5(v) for k, v in p.items()}
+
+
+BITCELL_N = ["XMNQ", "XMNQB", "XMAQ", "XMAQB", "XMR1", "XMR2", "XMR3"]
+BITCELL_P = ["XMPQ", "XMPQB", "XMP10"]
+
+
+def rails(cell, p, x0, x1):
+    """Tap strips, li and met1 rails: VSS on the bottom edge, VDD on the top edge, and wells."""
+    h = p["h"]
+    # taps stop short of the cell's sides, inside the well's enclosure
+    t0, t1 = x0 + TAP_INSET, x1 - TAP_INSET
+    for y in (0.0, h):
+        rect(cell, L_TAP, t0, y - TAP_HALF, t1, y + TAP_HALF)
+        rect(cell, L_LI, x0, y - TAP_HALF, x1, y + TAP_HALF)
+        rect(cell, L_M1, x0, y - 0.145, x1, y + 0.145)
+        n = int((t1 - t0 - 0.24 - CT) / 0.5)
+        for i in range(n + 1):
+            x = t0 + 0.12 + CT / 2 + i * (t1 - t0 - 0.24 - CT) / max(n, 1)
+            box(cell, L_LICON, x, y, CT, CT)
+            box(cell, L_MCON, x, y, CT, CT)
+    # implants: the tap's own, meeting the devices' halfway
+    rect(cell, L_PSDM, x0, -TAP_HALF - IMP_ENC, x1, p["yn"] - IMP_ENC)
+    rect(cell, L_NSDM, x0, p["yp_top"] + IMP_ENC, x1, h + TAP_HALF + IMP_ENC)
+    # device rows
+    rect(cell, L_NSDM, x0, p["yn"] - IMP_ENC, x1, p["yn_top"] + IMP_ENC)
+    rect(cell, L_PSDM, x0, p["yp"] - IMP_ENC, x1, p["yp_top"] + IMP_ENC)
+    rect(cell, L_NWELL, x0, p["yp"] - NW_ENC, x1, h + TAP_HALF + NW_ENC)
+
+
+def make_bitcell(lib, labels=True):
+    p = bitcell_plan()
+    c = lib.new_cell("bitcell")
+    h = p["h"]
+    x0, x1 = p["left"], p["right"]
+    rails(c, p, x0, x1)
+    # rows trim the implants the strips draw to meet the tap implants halfway
+    yn, yp = p["yn"], p["yp"]
+
+    # read stack: RBL | MR1 (RWL) | a | MR2 (q) | b | MR3 (RWL) | VSS, all read stacks face this way
+    read = Strip(c, yn, [("c", p["rbl"]), ("g", p["r1"], "XMR1"), ("c", p["a"]),
+                         ("g", p["r2"], "XMR2"), ("n", p["r2"] + (p["r3"] - p["r2"]) / 2),
+                         ("g", p["r3"], "XMR3"), ("c", p["vss_r"])], pmos=False)
+    # latch and write access: WBL | MAQ | q | MNQ | VSS | MNQB | qb | MAQB | WBLB
+    latch_n = Strip(c, yn, [("c", p["wbl"]), ("g", p["aq"], "XMAQ"), ("c", p["q"]),
+                            ("g", p["g1"], "XMNQ"), ("c", p["vss"]), ("g", p["g2"], "XMNQB"),
+                            ("c", p["qb"]), ("g", p["aqb"], "XMAQB"), ("c", p["wblb"])],
+                    pmos=False)
+    # pull-ups: q | MPQ | VDD | MPQB | qb, under the same gates as the pull-downs
+    latch_p = Strip(c, yp, [("c", p["q"]), ("g", p["g1"], "XMPQ"), ("c", p["vss"]),
+                            ("g", p["g2"], "XMPQB"), ("c", p["qb"])], pmos=True)
+    # idle-port keeper: RVDD | MP10 (RWL) | a, on MR1's gate
+    keep = Strip(c, yp, [("c", p["rbl"]), ("g", p["r1"], "XMP10"), ("c", p["a"])], pmos=True)
+
+    # threshold implant over the lvt devices
+    lv = LVT_ENC
+    rect(c, L_LVTN, read.x0 - lv, yn - lv, p["aq"] + DEV["XMAQ"]["l"] / 2 + lv,
+         p["yn_top"] + lv)
+    rect(c, L_LVTN, p["aqb"] - DEV["XMAQB"]["l"] / 2 - lv, yn - lv, latch_n.x1 + lv,
+         yn + max(DEV["XMAQB"]["w"], DEV["XMAQ"]["w"]) + lv)
+
+    # diffusion contacts, one line each
+    ny = read.node_y
+    diff_contact(c, p["rbl"], ny(p["rbl"]))           # read stack: RBL (MR1 drain)
+    diff_contact(c, p["a"], ny(p["a"]))               # read stack: a (MR1 source, MR2 drain)
+    diff_contact(c, p["vss_r"], ny(p["vss_r"]))       # read stack: VSS (MR3 source)
+    diff_contact(c, p["wbl"], latch_n.node_y(p["wbl"]))
+    diff_contact(c, p["q"], latch_n.node_y(p["q"]))
+    diff_contact(c, p["vss"], latch_n.node_y(p["vss"]))
+    diff_contact(c, p["qb"], latch_n.node_y(p["qb"]))
+    diff_contact(c, p["wblb"], latch_n.node_y(p["wblb"]))
+    diff_contact(c, p["q"], latch_p.node_y(p["q"]))
+    diff_contact(c, p["vss"], latch_p.node_y(p["vss"]))
+    diff_contact(c, p["qb"], latch_p.node_y(p["qb"]))
+    diff_contact(c, p["rbl"], keep.node_y(p["rbl"]))
+    diff_contact(c, p["a"], keep.node_y(p["a"]))
+
+    # gates: poly lines and their contacts in the gap between the rows
+    t1, t2 = p["t1"], p["t2"]
+    pad_lo, pad_hi = t1 - CT / 2 - PC_ENC2, t2 + CT / 2 + PC_ENC2
+    step_y = pad_hi + 0.005                          # poly narrows to the PMOS length above
+    read.gate(c, "XMR1", y_to=step_y)
+    keep.gate(c, "XMP10", y_from=step_y)
+    read.gate(c, "XMR2", y_to=t1)
+    read.gate(c, "XMR3", y_to=t2)
+    latch_n.gate(c, "XMAQ", y_to=t2)
+    latch_n.gate(c, "XMAQB", y_to=t2)
+    latch_n.gate(c, "XMNQ", y_to=step_y)
+    latch_n.gate(c, "XMNQB", y_to=step_y)
+    latch_p.gate(c, "XMPQ", y_from=step_y)
+    latch_p.gate(c, "XMPQB", y_from=step_y)
+    poly_contact(c, p["r1"], t2)                      # RWL
+    poly_contact(c, p["r3"], t2)                      # RWL
+    poly_contact(c, p["r2"], t1)                      # q to MR2
+    poly_contact(c, p["g2"], t1)                      # q to MNQB, MPQB
+    poly_contact(c, p["g1"], t2)                      # qb to MNQ, MPQ
+    poly_contact(c, p["aq"], t2)                      # WWL
+    poly_contact(c, p["aqb"], t2)                     # WWL
+    rect(c, L_NPC, x0, t1 - CT / 2 - NPC_ENC, x1, t2 + CT / 2 + NPC_ENC)
+
+    # li: supplies to the rails, node columns through the gap, cross-coupling tracks
+    li_half = CT / 2
+    rect(c, L_LI, p["vss_r"] - li_half, 0, p["vss_r"] + li_half, ny(p["vss_r"]))
+    rect(c, L_LI, p["vss"] - li_half, 0, p["vss"] + li_half, latch_n.node_y(p["vss"]))
+    rect(c, L_LI, p["vss"] - li_half, latch_p.node_y(p["vss"]), p["vss"] + li_half, h)
+    for x, strip in (("a", read), ("q", latch_n), ("qb", latch_n)):
+        top = keep if x == "a" else latch_p
+        rect(c, L_LI, p[x] - li_half, strip.node_y(p[x]), p[x] + li_half, top.node_y(p[x]))
+    ext = CT / 2 + LI_ENC
+    rect(c, L_LI, p["r2"] - ext, t1 - li_half, p["g2"] + ext, t1 + li_half)     # q track
+    rect(c, L_LI, p["g1"] - ext, t2 - li_half, p["qb"], t2 + li_half)           # qb track
+
+    # RBL: contact, met1 jog left, met2 bitline
+    y = ny(p["rbl"])
+    mcon(c, p["rbl"], y)
+    via1(c, p["rbl_m2"], y)
+    rect(c, L_M2, p["rbl_m2"] - M2_W / 2, 0, p["rbl_m2"] + M2_W / 2, h)
+    # RVDD: keeper source by a met1 jog to its met2 line
+    y = keep.node_y(p["rbl"])
+    mcon(c, p["rbl"], y)
+    rect(c, L_M1, p["rbl"], y - M1_PAD / 2, p["rvdd_m2"], y + M1_PAD / 2)
+    via1(c, p["rvdd_m2"], y)
+    rect(c, L_M2, p["rvdd_m2"] - M2_W / 2, 0, p["rvdd_m2"] + M2_W / 2, h)
+    # WBL, WBLB
+    for x in ("wbl", "wblb"):
+        y = latch_n.node_y(p[x])
+        mcon(c, p[x], y)
+        via1(c, p[x], y)
+        rect(c, L_M2, p[x] - M2_W / 2, 0, p[x] + M2_W / 2, h)
+    # RWL: both pads to met1, up to the met3 wordline beside the RBL contact
+    x_rwl = q5(p["r1"] + 0.15)
+    mcon(c, p["r1"], t2)
+    mcon(c, p["r3"], t2)
+    rect(c, L_M1, p["r1"] - M1_PAD / 2, t2 - M1_PAD / 2, p["r3"] + M1_PAD / 2, t2 + M1_PAD / 2)
+    stack_to_m3(c, x_rwl, t2)
+    rect(c, L_M3, x0, t2 - M3_W / 2, x1, t2 + M3_W / 2)
+    # WWL: pads down to the met3 wordline over the NMOS row
+    yw = p["ywwl"]
+    for x in ("aq", "aqb"):
+        mcon(c, p[x], t2)
+        rect(c, L_M1, p[x] - M1_PAD / 2, yw - M1_PAD / 2, p[x] + M1_PAD / 2, t2 + M1_PAD / 2)
+        stack_to_m3(c, p[x], yw)
+    rect(c, L_M3, x0, yw - M3_W / 2, x1, yw + M3_W / 2)
+
+    if not labels:
+        return c, p
+    # ports
+    label(c, L_M3, "WWL", x0 + 0.2, yw)
+    label(c, L_M3, "RWL", x0 + 0.2, t2)
+    label(c, L_M2, "RBL", p["rbl_m2"], h / 2)
+    label(c, L_M2, "RVDD", p["rvdd_m2"], h / 2)
+    label(c, L_M2, "WBL", p["wbl"], h / 2)
+    label(c, L_M2, "WBLB", p["wblb"], h / 2)
+    label(c, L_M1, "VSS", x0 + 0.2, 0)
+    label(c, L_M1, "VDD", x0 + 0.2, h)
+    return c, p
+
+
+# ---- dummy row, precharge and park, array ------------------------------------------------------
+def make_dummy(lib, cell, p):
+    """The bitcell's poly, wells, implants, taps, rails and bitlines, without diffusion: the
+    cells at the array's ends see the same poly and wells as the inner ones, and no device."""
+    d = lib.new_cell("bitcell_dummy")
+    h, width = p["h"], p["right"] - p["left"]
+
+    def on_rail(poly):
+        (ax, ay), (bx, by) = poly.bounding_box()
+        return any(ay >= y - 0.2 and by <= y + 0.2 for y in (0.0, h)) and \
+            (bx - ax > 0.9 * width or bx - ax < 0.2)
+
+    for poly in cell.polygons:
+        layer = (poly.layer, poly.datatype)
+        (ax, ay), (bx, by) = poly.bounding_box()
+        keep = layer in (L_POLY, L_NPC, L_NWELL, L_TAP, L_NSDM, L_PSDM, L_LVTN) or \
+            (layer in (L_LICON, L_MCON, L_LI, L_M1) and on_rail(poly)) or \
+            (layer == L_M2 and by - ay >= h - 1e-6)
+        if keep:
+            d.add(poly.copy())
+    return d
+
+
+def make_periphery(lib, p):
+    """Precharge (XMPRE, from RVDD) and park (XMPARK, to VSS) of RBL, in a row of the bitcell's
+    height: VSS on the bottom edge, VDD on the top edge."""
+    c = lib.new_cell("prepark")
+    # the bitcell's rows, the PMOS row as tall as the precharge device
+    p = dict(p)
+    p["yp_top"] = q5(p["yp"] + DEV["XMPRE"]["w"])
+    p["h"] = q5(max(p["h"], p["yp_top"] + DIFF_SP + TAP_HALF))
+    h, x0, x1 = p["h"], p["left"], p["right"]
+    rails(c, p, x0, x1)
+    yn, yp, t1, t2 = p["yn"], p["yp"], p["t1"], p["t2"]
+    step = CT / 2 + CT_GATE
+    wide = 2 * (LI_ENC + CT / 2 + LI_SP + CT / 2)
+    lpre, lpark = DEV["XMPRE"]["l"], DEV["XMPARK"]["l"]
+    # RBL on the left under its bitline, gates clear of its li column; the two gates' poly
+    # pads sit on different tracks, so they are kept a pad and a space apart
+    x_rbl = p["rbl"]
+    x_pre = x_rbl + max(wide / 2, step + lpre / 2)
+    x_rvdd = x_pre + lpre / 2 + step
+    x_park = x_pre + 0.6
+    x_vss = x_park + lpark / 2 + step
+    pre = Strip(c, yp, [("c", x_rbl), ("g", x_pre, "XMPRE"), ("c", x_rvdd)], pmos=True)
+    park = Strip(c, yn, [("c", x_rbl), ("g", x_park, "XMPARK"), ("c", x_vss)], pmos=False)
+    rect(c, L_LVTN, pre.x0 - LVT_ENC, yp - LVT_ENC, pre.x1 + LVT_ENC,
+         yp + DEV["XMPRE"]["w"] + LVT_ENC)
+    diff_contact(c, x_rvdd, pre.node_y(x_rvdd))
+    diff_contact(c, x_rbl, pre.node_y(x_rbl))
+    diff_contact(c, x_rbl, park.node_y(x_rbl))
+    diff_contact(c, x_vss, park.node_y(x_vss))
+    pre.gate(c, "XMPRE", y_from=t2)
+    park.gate(c, "XMPARK", y_to=t1)
+    poly_contact(c, x_pre, t2)                         # PRE_N
+    poly_contact(c, x_park, t1)                        # PARK
+    rect(c, L_NPC, x0, t1 - CT / 2 - NPC_ENC, x1, t2 + CT / 2 + NPC_ENC)
+    # li: RBL column, VSS down to the rail
+    rect(c, L_LI, x_rbl - CT / 2, park.node_y(x_rbl), x_rbl + CT / 2, pre.node_y(x_rbl))
+    rect(c, L_LI, x_vss - CT / 2, 0, x_vss + CT / 2, park.node_y(x_vss))
+    # RBL straight down from its bitline, RVDD by a met1 jog to its line
+    y = park.node_y(x_rbl)
+    mcon(c, x_rbl, y)
+    via1(c, p["rbl_m2"], y)
+    rect(c, L_M2, p["rbl_m2"] - M2_W / 2, 0, p["rbl_m2"] + M2_W / 2, h)
+    y = pre.node_y(x_rvdd)
+    mcon(c, x_rvdd, y)
+    rect(c, L_M1, x_rvdd, y - M1_PAD / 2, p["rvdd_m2"], y + M1_PAD / 2)
+    via1(c, p["rvdd_m2"], y)
+    rect(c, L_M2, p["rvdd_m2"] - M2_W / 2, 0, p["rvdd_m2"] + M2_W / 2, h)
+    # PRE_N and PARK to their met3 lines, their vias clear of the two met2 lines
+    x_s = q5((p["rbl_m2"] + p["rvdd_m2"]) / 2)
+    mcon(c, x_pre, t2)
+    rect(c, L_M1, min(x_pre, x_s) - M1_PAD / 2, t2 - M1_PAD / 2, max(x_pre, x_s) + M1_PAD / 2,
+         t2 + M1_PAD / 2)
+    stack_to_m3(c, x_s, t2)
+    rect(c, L_M3, x0, t2 - M3_W / 2, x1, t2 + M3_W / 2)
+    x_k, yk = q5(p["rvdd_m2"] + 0.6), p["ywwl"]
+    mcon(c, x_park, t1)
+    rect(c, L_M1, x_park - M1_PAD / 2, t1 - M1_PAD / 2, x_k + M1_PAD / 2, t1 + M1_PAD / 2)
+    rect(c, L_M1, x_k - M1_PAD / 2, yk - M1_PAD / 2, x_k + M1_PAD / 2, t1 + M1_PAD / 2)
+    stack_to_m3(c, x_k, yk)
+    rect(c, L_M3, x0, yk - M3_W / 2, x1, yk + M3_W / 2)
+    return c, {"PRE_N": t2, "PARK": yk, "h": h}
+
+
+ROWS = 16
+
+
+def make_array(lib, top_name="array"):
+    """16 bitcells mirrored in pairs (every read stack faces the same way: RBL on the left),
+    a dummy row at each end, precharge and park below, and the supply straps."""
+    bit, p = make_bitcell(lib, labels=False)
+    dummy = make_dummy(lib, bit, p)
+    peri, peri_y = make_periphery(lib, p)
+    top = lib.new_cell(top_name)
+    h, x0, x1 = p["h"], p["left"], p["right"]
+
+    def place(cell, row):
+        """Row k: even rows upright at k*h, odd rows mirrored onto the row below."""
+        if row % 2 == 0:
+            top.add(gdstk.Reference(cell, (0, row * h)))
+        else:
+            top.add(gdstk.Reference(cell, (0, (row + 1) * h), x_reflection=True))
+
+    def row_y(row, y):
+        return row * h + y if row % 2 == 0 else (row + 1) * h - y
+
+    for row in range(ROWS):
+        place(bit, row)
+        label(top, L_M3, f"RWL{row}", x0 + 0.2, row_y(row, p["t2"]))
+        label(top, L_M3, f"WWL{row}", x0 + 0.2, row_y(row, p["ywwl"]))
+    place(dummy, -1)
+    place(dummy, ROWS)
+    y_peri = -h - peri_y.pop("h")
+    top.add(gdstk.Reference(peri, (0, y_peri)))
+    for name, y in peri_y.items():
+        label(top, L_M3, name, x0 + 0.2, y + y_peri)
+
+    # supply straps on the right: VSS on even rail rows, VDD on odd ones
+    x_vss, x_vdd = x1 + 0.35, x1 + 0.85
+    for j in range(-2, ROWS + 2):
+        y = j * h if j > -2 else y_peri
+        rect(top, L_M1, x1 - 0.2, y - 0.145, x_vdd + M1_PAD / 2, y + 0.145)
+        via1(top, x_vss if j % 2 == 0 else x_vdd, y)
+    for x in (x_vss, x_vdd):
+        rect(top, L_M2, x - M2_W / 2, y_peri, x + M2_W / 2, (ROWS + 1) * h)
+    ymid = ROWS * h / 2
+    label(top, L_M2, "VSS", x_vss, ymid)
+    label(top, L_M2, "VDD", x_vdd, ymid)
+    label(top, L_M2, "RBL", p["rbl_m2"], ymid)
+    label(top, L_M2, "RVDD", p["rvdd_m2"], ymid)
+    label(top, L_M2, "WBL", p["wbl"], ymid)
+    label(top, L_M2, "WBLB", p["wblb"], ymid)
+    return top, p
+
+
+# ---- netlists for LVS ------------------------------------------------------------------------
+def without_wires(path):
+    """A cell's SPICE lines without the estimated wire capacitors (C ... {cwire*...})."""
+    with open(os.path.join(ROOT, path)) as f:
+        return [ln for ln in f if not (ln[:1].upper() == "C" and "cwire" in ln)]
+
+
+def lvs_netlists(out):
+    """The netlists LVS compares the drawn cells with: the cells' own, less the wire estimates.
+    array is column without its read buffer."""
+    head = "* {} without its estimated wire capacitors, for LVS (written by layout/column.py)\n"
+    bit = without_wires("cells/bitcell.spice")
+    with open(os.path.join(out, "bitcell.spice"), "w") as f:
+        f.write(head.format("cells/bitcell.spice"))
+        f.writelines(bit)
+    col = without_wires("cells/column.spice")
+    arr = []
+    for ln in col:
+        if ln.startswith(".subckt column"):
+            ln = ln.replace(".subckt column", ".subckt array")
+            for port in (" VGND", " SENSE", " Q", " QB"):
+                ln = ln.replace(port + " ", " ", 1)
+        elif ln.startswith(".ends column"):
+            ln = ".ends array\n"
+        elif ln.startswith("XRB "):
+            continue
+        arr.append(ln)
+    with open(os.path.join(out, "array.spice"), "w") as f:
+        f.write(head.format("cells/column.spice less its read buffer"))
+        f.writelines(arr + ["\n"] + bit)
+    with open(os.path.join(out, "column.spice"), "w") as f:
+        f.write(head.format("cells/column.spice"))
+        f.writelines(col + ["\n"] + bit + ["\n"] + without_wires("cells/readbuf.spice"))
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default="build/gds")
+    ap.add_argument("--lvs", default="build/lvs")
+    args = ap.parse_args()
+    os.makedirs(args.out, exist_ok=True)
+    os.makedirs(args.lvs, exist_ok=True)
+
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell, plan = make_bitcell(lib)
+    lib.write_gds(os.path.join(args.out, "bitcell.gds"))
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    make_array(lib)
+    lib.write_gds(os.path.join(args.out, "array.gds"))
+    lvs_netlists(args.lvs)
+    print(f"bitcell {plan['right'] - plan['left']:.3f} x {plan['h']:.3f} um")
+
+
+if __name__ == "__main__":
+    main()
