@@ -27,6 +27,7 @@ BLOCKS = {
                 ["XMPQ", "XMPQB", "XMNQ", "XMNQB", "XMAQ", "XMAQB",
                  "XMR1", "XMR2", "XMR3", "XMP10"]),
     "column": ("cells/column.spice", "column", ["XMPRE", "XMPARK"]),
+    "readbuf": ("cells/readbuf.spice", "readbuf", None),    # every device, as "readbuf.NAME"
 }
 
 
@@ -48,7 +49,7 @@ def read_devices(path, subckt):
             inside = words[1] == subckt
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0].upper().startswith("XM"):
+        elif inside and words[0].upper().startswith("X") and "fet_" in line:
             params = dict(re.findall(r"(\w+)=([^\s]+)", line))
             nets = [w for w in words[1:] if "=" not in w]
             devices[words[0]] = {"model": nets[-1], "nets": nets[:-1],
@@ -60,6 +61,10 @@ def device_table():
     table = {}
     for block, (path, subckt, names) in BLOCKS.items():
         found = read_devices(path, subckt)
+        if names is None:
+            for name, dev in found.items():
+                table[block + "." + name] = dev
+            continue
         for name in names:
             if name not in found:
                 sys.exit(f"{path}: device {name} of {subckt} not found")
@@ -160,7 +165,7 @@ def via1(cell, x, y):
 def via2(cell, x, y):
     box(cell, L_VIA2, x, y, 0.2, 0.2)
     box(cell, L_M2, x, y, M2_PAD, M2_PAD)
-    box(cell, L_M3, x, y, M3_W, M3_W + 0.04)
+    box(cell, L_M3, x, y, M3_W + 0.04, M3_W)    # met3 runs along x
 
 
 def stack_to_m3(cell, x, y):
@@ -548,6 +553,7 @@ def make_array(lib, top_name="array"):
     place(dummy, -1)
     place(dummy, ROWS)
     y_peri = -h - peri_y.pop("h")
+    y_pre_n = y_peri + peri_y["PRE_N"]
     top.add(gdstk.Reference(peri, (0, y_peri)))
     for name, y in peri_y.items():
         label(top, L_M3, name, x0 + 0.2, y + y_peri)
@@ -567,7 +573,284 @@ def make_array(lib, top_name="array"):
     label(top, L_M2, "RVDD", p["rvdd_m2"], ymid)
     label(top, L_M2, "WBL", p["wbl"], ymid)
     label(top, L_M2, "WBLB", p["wblb"], ymid)
-    return top, p
+    return top, p, {"y_peri": y_peri, "PRE_N": y_pre_n}
+
+
+# ---- read buffer -------------------------------------------------------------------------------
+# Devices stand with their channel along y, in slots stacked under the array: NMOS on the left,
+# PMOS on the right (one well), a device and its complement in one slot. Every terminal but a
+# supply goes by a horizontal stub to a vertical met2 track of its net between the two: NMOS stubs
+# in met1, PMOS stubs in met3, so the two never meet. Series stacks share diffusion.
+SUPPLIES = ("VSS", "VDD", "RVDD", "VGND")   # may stand at a stack's bottom
+LEVEL = 0.63       # terminal pitch along y (met3 stubs and their via pads)
+SLOT_GAP = 0.34    # diffusion gap between slots, so stubs of neighbouring slots keep LEVEL
+TRACK = 0.46       # met2 track pitch
+
+
+def subckt_ports(path, subckt):
+    with open(os.path.join(ROOT, path)) as f:
+        for line in f:
+            words = line.split()
+            if words[:2] == [".subckt", subckt]:
+                return words[2:]
+    sys.exit(f"{path}: no subcircuit {subckt}")
+
+
+def readbuf_stacks():
+    """The read buffer's devices as series stacks, bottom (supply side) first, in the
+    netlist's order."""
+    devs = {k.split(".", 1)[1]: v for k, v in DEV.items() if k.startswith("readbuf.")}
+    ports = set(subckt_ports("cells/readbuf.spice", "readbuf"))
+    uses = {}
+    for name, d in devs.items():
+        dn, g, sn = d["nets"][:3]
+        for net, role in ((dn, "sd"), (g, "g"), (sn, "sd")):
+            uses.setdefault(net, []).append((name, role))
+    pmos = {n: "pfet" in d["model"] for n, d in devs.items()}
+    inner = {net for net, u in uses.items() if net not in ports and len(u) == 2 and
+             all(r == "sd" for _, r in u) and pmos[u[0][0]] == pmos[u[1][0]]}
+    # group devices joined by inner nodes
+    group = {n: n for n in devs}
+
+    def find(n):
+        while group[n] != n:
+            n = group[n]
+        return n
+    for net in inner:
+        a, b = (find(n) for n, _ in uses[net])
+        group[b] = a
+    stacks = []
+    order = list(devs)
+    for root in dict.fromkeys(find(n) for n in order):
+        members = [n for n in order if find(n) == root]
+        ends = [net for n in members for net in (devs[n]["nets"][0], devs[n]["nets"][2])
+                if net not in inner]
+        bottom = next((e for e in ends if e in SUPPLIES), devs[members[0]]["nets"][2])
+        chain, nets, cur, left = [], [bottom], bottom, list(members)
+        while left:
+            n = next(m for m in left if cur in (devs[m]["nets"][0], devs[m]["nets"][2]))
+            left.remove(n)
+            dn, g, sn = devs[n]["nets"][:3]
+            cur = sn if cur == dn else dn
+            chain.append(n)
+            nets.append(cur)
+        ws = {devs[n]["w"] for n in chain}
+        lvt = {devs[n]["model"].endswith("_lvt") for n in chain}
+        if len(ws) > 1 or len(lvt) > 1:
+            sys.exit(f"readbuf: stack {chain} mixes widths or thresholds; the generator draws "
+                     "a stack on one strip")
+        stacks.append({"devs": ["readbuf." + n for n in chain], "nets": nets,
+                       "gates": [devs[n]["nets"][1] for n in chain], "p": pmos[chain[0]],
+                       "first": order.index(chain[0]), "w": ws.pop(), "lvt": lvt.pop()})
+    return stacks
+
+
+def readbuf_slots(stacks):
+    """Pairs of an NMOS and a PMOS stack with the same output and length, then the rest."""
+    slots, used = [], set()
+    for i, st in enumerate(stacks):
+        if i in used:
+            continue
+        used.add(i)
+        mate = next((j for j, o in enumerate(stacks) if j not in used and o["p"] != st["p"]
+                     and o["nets"][-1] == st["nets"][-1] and len(o["devs"]) == len(st["devs"])),
+                    None)
+        if mate is not None:
+            used.add(mate)
+        pair = [st] + ([stacks[mate]] if mate is not None else [])
+        slots.append({"n": next((x for x in pair if not x["p"]), None),
+                      "p": next((x for x in pair if x["p"]), None)})
+    return slots
+
+
+def make_readbuf(lib, p):
+    """The read buffer under the array; returns the cell and where its ports are."""
+    c = lib.new_cell("readbuf_drawn")
+    stacks = readbuf_stacks()
+    slots = readbuf_slots(stacks)
+    L = lambda d: DEV[d]["l"]
+    # rows along y: levels of every slot
+    # the first stage on top, nearest the array, so RBL's and PRE_N's tracks stay short
+    y = 0.0
+    for slot in reversed(slots):
+        members = [st for st in (slot["n"], slot["p"]) if st]
+        k = len(members[0]["devs"])
+        slot["y0"] = y
+        ys = [y + CT / 2 + DIFF_END]
+        for i in range(k):
+            lg = max(L(st["devs"][i]) for st in members)
+            if i == 0:
+                gap = max(LEVEL, CT / 2 + CT_GATE + lg / 2)
+            else:
+                lprev = max(L(st["devs"][i - 1]) for st in members)
+                gap = max(LEVEL, lprev / 2 + POLY_SP + lg / 2)
+            ys.append(q5(ys[-1] + gap))
+        ys.append(q5(ys[-1] + max(LEVEL, lg / 2 + CT_GATE + CT / 2)))
+        slot["ys"] = ys
+        slot["y1"] = ys[-1] + CT / 2 + DIFF_END
+        y = q5(slot["y1"] + SLOT_GAP)
+    top_slots = slots[0]["y1"]
+    # junction band above the slots: RBL, RVDD and PRE_N come down from the array
+    j3 = q5(top_slots + CT / 2 + DIFF_END + LEVEL)
+    j2, j1 = q5(j3 + LEVEL), q5(j3 + 2 * LEVEL)
+    h = q5(j1 + 0.5)
+    reach = {"RBL": j1, "RVDD": j2, "PRE_N": h}
+
+    # x: ptap, NMOS, tracks, PMOS, ntap
+    x0 = p["left"]
+    wn = max(st["w"] for st in stacks if not st["p"])
+    wp = max(st["w"] for st in stacks if st["p"])
+    xn = x0 + 2 * TAP_HALF + DIFF_SP
+    x_pn = xn + wn + PC_DIFF + CT / 2
+    xt0 = q5(max(x_pn + 0.35, p["rvdd_m2"] + M2_PAD + 0.14))    # clear of RVDD's line above
+
+    # stubs to tracks
+    def stub_terms(st, ys):
+        out = []
+        for i, net in ((0, st["nets"][0]), (len(ys) - 1, st["nets"][-1])):
+            out.append((net, ys[i], "c"))
+        for i, net in enumerate(st["gates"]):
+            out.append((net, ys[i + 1], "g"))
+        return out
+    spans = {}
+    for slot in slots:
+        for st in (slot["n"], slot["p"]):
+            if not st:
+                continue
+            for net, yy, kind in stub_terms(st, slot["ys"]):
+                if net in ("VSS", "VDD"):
+                    if (net == "VSS") == st["p"] or kind != "c":
+                        sys.exit(f"readbuf: {net} on a {kind} terminal is not drawn")
+                    continue
+                lo, hi = spans.get(net, (yy, yy))
+                spans[net] = (min(lo, yy), max(hi, yy))
+    for net, yy in reach.items():
+        lo, hi = spans[net]
+        spans[net] = (lo, max(hi, yy))
+    # left-edge track assignment; PRE_N goes up beside the precharge, clear of its vias
+    first = {"PRE_N": int(-(-(2.1 - xt0) // TRACK))}
+    tracks, track_of = [], {}
+    for net, (lo, hi) in sorted(spans.items(), key=lambda kv: kv[1][0]):
+        t = first.get(net, 0)
+        while t < len(tracks) and any(not (lo - 0.45 > b or hi + 0.45 < a)
+                                      for a, b in tracks[t]):
+            t += 1
+        while len(tracks) <= t:
+            tracks.append([])
+        tracks[t].append((lo, hi))
+        track_of[net] = t
+    xt = lambda net: q5(xt0 + track_of[net] * TRACK)
+    x_last = xt0 + (len(tracks) - 1) * TRACK
+    x_pp = q5(x_last + 0.51)
+    xp = q5(x_pp + CT / 2 + PC_PDIFF)
+    x_tap = q5(xp + wp + DIFF_SP + TAP_HALF)
+
+    # taps, rails, wells and implants
+    ybot, ytop = -0.2, top_slots + 0.2
+    rect(c, L_TAP, x0, ybot, x0 + 2 * TAP_HALF, top_slots)
+    rect(c, L_LI, x0, ybot, x0 + 2 * TAP_HALF, top_slots)
+    rect(c, L_M1, x0 - 0.015, ybot, x0 + 2 * TAP_HALF + 0.015, h)
+    rect(c, L_TAP, x_tap - TAP_HALF, ybot, x_tap + TAP_HALF, top_slots)
+    rect(c, L_LI, x_tap - TAP_HALF, ybot, x_tap + TAP_HALF, top_slots)
+    rect(c, L_M1, x_tap - 0.145, ybot, x_tap + 0.145, j1 + M1_PAD / 2)
+    n = int((top_slots - ybot - 0.24 - CT) / 0.5)
+    for i in range(n + 1):
+        yy = ybot + 0.12 + CT / 2 + i * (top_slots - ybot - 0.24 - CT) / n
+        for x in (x0 + TAP_HALF, x_tap):
+            box(c, L_LICON, x, yy, CT, CT)
+            box(c, L_MCON, x, yy, CT, CT)
+    rect(c, L_PSDM, x0 - IMP_ENC, ybot - IMP_ENC, xn - (DIFF_SP / 2), top_slots + IMP_ENC)
+    rect(c, L_NSDM, xn - DIFF_SP / 2, ybot - IMP_ENC, xn + wn + IMP_ENC, top_slots + IMP_ENC)
+    rect(c, L_PSDM, xp - IMP_ENC, ybot - IMP_ENC, xp + wp + DIFF_SP / 2, top_slots + IMP_ENC)
+    rect(c, L_NSDM, xp + wp + DIFF_SP / 2, ybot - IMP_ENC, x_tap + TAP_HALF + IMP_ENC,
+         top_slots + IMP_ENC)
+    rect(c, L_NWELL, xp - NW_ENC, ybot - NW_ENC, x_tap + TAP_HALF + NW_ENC, top_slots + NW_ENC)
+    # VDD to the array's strap
+    x_strap = p["right"] + 0.85
+    rect(c, L_M1, x_tap - 0.145, j1 - M1_PAD / 2, x_strap + M1_PAD / 2, j1 + M1_PAD / 2)
+    via1(c, x_strap, j1)
+    rect(c, L_M2, x_strap - M2_W / 2, j1, x_strap + M2_W / 2, h)
+
+    # devices
+    pads = {False: [], True: []}
+    for slot in slots:
+        ys = slot["ys"]
+        for st in (slot["n"], slot["p"]):
+            if not st:
+                continue
+            pm = st["p"]
+            w = st["w"]
+            xd = xp if pm else xn
+            xc = xd + w / 2
+            x_pad = x_pp if pm else x_pn
+            rect(c, L_DIFF, xd, slot["y0"], xd + w, slot["y1"])
+            if st["lvt"]:
+                rect(c, L_LVTN, xd - LVT_ENC, slot["y0"] - LVT_ENC, xd + w + LVT_ENC,
+                     slot["y1"] + LVT_ENC)
+            for i, dev in enumerate(st["devs"]):
+                yg, lg = ys[i + 1], L(dev)
+                if pm:
+                    rect(c, L_POLY, x_pad, yg - lg / 2, xd + w + ENDCAP, yg + lg / 2)
+                else:
+                    rect(c, L_POLY, xd - ENDCAP, yg - lg / 2, x_pad, yg + lg / 2)
+                poly_contact(c, x_pad, yg)
+                pads[pm].append(yg)
+            diff_contact(c, xc, ys[0])
+            diff_contact(c, xc, ys[-1])
+            for net, yy, kind in stub_terms(st, ys):
+                x = xc if kind == "c" else x_pad
+                if net == "VSS":
+                    rect(c, L_LI, x0 + TAP_HALF, yy - CT / 2, xc, yy + CT / 2)
+                elif net == "VDD":
+                    rect(c, L_LI, xc, yy - CT / 2, x_tap, yy + CT / 2)
+                elif not pm:
+                    mcon(c, x, yy)
+                    rect(c, L_M1, x, yy - M1_PAD / 2, xt(net), yy + M1_PAD / 2)
+                    via1(c, xt(net), yy)
+                else:
+                    mcon(c, x, yy)
+                    stack_to_m3(c, x, yy)
+                    rect(c, L_M3, xt(net), yy - M3_W / 2, x, yy + M3_W / 2)
+                    via2(c, xt(net), yy)
+    for pm, ys in pads.items():
+        if ys:
+            x = x_pp if pm else x_pn
+            rect(c, L_NPC, x - CT / 2 - NPC_ENC, min(ys) - CT / 2 - NPC_ENC - PC_ENC2,
+                 x + CT / 2 + NPC_ENC, max(ys) + CT / 2 + NPC_ENC + PC_ENC2)
+
+    # tracks
+    for net, (lo, hi) in spans.items():
+        x = xt(net)
+        rect(c, L_M2, x - M2_W / 2, lo, x + M2_W / 2, hi)
+    # junction: RBL and RVDD from the array's lines by met3 jogs
+    for net, x_line, yj in (("RBL", p["rbl_m2"], j1), ("RVDD", p["rvdd_m2"], j2)):
+        via2(c, x_line, yj)
+        rect(c, L_M2, x_line - M2_W / 2, yj, x_line + M2_W / 2, h)
+        rect(c, L_M3, min(x_line, xt(net)), yj - M3_W / 2, max(x_line, xt(net)), yj + M3_W / 2)
+        via2(c, xt(net), yj)
+    width = x_tap + TAP_HALF + NW_ENC - x0
+    print(f"readbuf {len(DEV) and sum(len(s['devs']) for s in stacks)} devices in "
+          f"{len(slots)} slots, {len(tracks)} tracks: {width:.2f} x {h - ybot:.2f} um")
+    where = {net: (xt(net), (spans[net][0] + spans[net][1]) / 2)
+             for net in ("SENSE", "Q", "QB", "VGND") if net in spans}
+    return c, {"h": h, "ybot": ybot, "ports": where, "pre_n_x": xt("PRE_N")}
+
+
+def make_column(lib):
+    """The array with the read buffer under it: the whole of cells/column.spice."""
+    top, p, at = make_array(lib, "column")
+    y_peri = at["y_peri"]
+    rb, info = make_readbuf(lib, p)
+    y_rb = y_peri - info["h"]
+    top.add(gdstk.Reference(rb, (0, y_rb)))
+    # PRE_N's track on up to the precharge's met3 line
+    x = info["pre_n_x"]
+    y_pre = at["PRE_N"]
+    rect(top, L_M2, x - M2_W / 2, y_peri, x + M2_W / 2, y_pre)
+    via2(top, x, y_pre)
+    for net, (xx, yy) in info["ports"].items():
+        label(top, L_M2, net, xx, yy + y_rb)
+    return top
 
 
 # ---- netlists for LVS ------------------------------------------------------------------------
@@ -619,6 +902,9 @@ def main():
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     make_array(lib)
     lib.write_gds(os.path.join(args.out, "array.gds"))
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    make_column(lib)
+    lib.write_gds(os.path.join(args.out, "column.gds"))
     lvs_netlists(args.lvs)
     print(f"bitcell {plan['right'] - plan['left']:.3f} x {plan['h']:.3f} um")
 
