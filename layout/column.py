@@ -19,6 +19,12 @@ import sys
 import gdstk
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = os.path.join(ROOT, "cells")     # --cells switches it
+
+
+def cell_file(path):
+    """A path "cells/NAME.spice" in the cells folder in use."""
+    return os.path.join(CELLS, os.path.basename(path))
 
 # ---- device table -----------------------------------------------------------------------------
 # Every device the layout draws, by block, read from the cells' SPICE (W, L in um).
@@ -34,7 +40,7 @@ BLOCKS = {
 def read_devices(path, subckt):
     """Devices of one subcircuit: name -> dict(model, nets, w, l)."""
     devices, inside, lines = {}, False, []
-    with open(os.path.join(ROOT, path)) as f:
+    with open(cell_file(path)) as f:
         for raw in f:
             line = raw.rstrip("\n")
             if line.startswith("+") and lines:
@@ -87,6 +93,7 @@ CT = 0.17              # licon and mcon side
 CT_GATE = 0.055        # licon to gate
 DIFF_END = 0.06        # diffusion past an end contact
 DIFF_SP = 0.27         # diffusion and tap spacing
+DIFF_OVER = 0.25       # diffusion past a gate
 POLY_SP = 0.21
 ENDCAP = 0.13          # poly past diffusion
 PC_DIFF = 0.19         # poly contact to diffusion
@@ -216,13 +223,35 @@ class Strip:
                 rect(cell, L_DIFF, x0, y0, x1, y0 + w)
                 self.gates[it[2]] = (it[1], DEV[it[2]]["l"], y0, y0 + w)
                 continue
-            # a node steps at its centre from one gate's W to the other's, clear of both gates
+            # a node steps from one gate's W to the other's at its centre, or further from
+            # the wider gate so that its diffusion overhangs it by DIFF_OVER all along
             wl = DEV[items[i - 1][2]]["w"] if i > 0 else w
             wr = DEV[items[i + 1][2]]["w"] if i + 1 < len(items) else w
-            rect(cell, L_DIFF, x0, y0, it[1], y0 + wl)
-            rect(cell, L_DIFF, it[1], y0, x1, y0 + wr)
+            xs = it[1]
+            if wl > wr and i > 0:
+                xs = max(xs, x0 + DIFF_OVER)
+            elif wr > wl and i + 1 < len(items):
+                xs = min(xs, x1 - DIFF_OVER)
+            rect(cell, L_DIFF, x0, y0, xs, y0 + wl)
+            rect(cell, L_DIFF, xs, y0, x1, y0 + wr)
             widths[i] = min(wl, wr)
         self.widths = dict((it[1], w) for it, w in zip(items, widths) if it[0] != "g")
+
+    def lvt_spans(self):
+        """x spans of the runs of lvt gates, with the implant's enclosure."""
+        spans, run = [], None
+        for it in self.items:
+            if it[0] != "g":
+                continue
+            x, l = it[1], DEV[it[2]]["l"]
+            if DEV[it[2]]["model"].endswith("_lvt"):
+                run = (run[0] if run else x - l / 2 - LVT_ENC, x + l / 2 + LVT_ENC)
+            elif run:
+                spans.append(run)
+                run = None
+        if run:
+            spans.append(run)
+        return [(a, self.y0 - LVT_ENC, b, self.top + LVT_ENC) for a, b in spans]
 
     def node_y(self, x):
         """Centre of the contacted node at x."""
@@ -234,6 +263,29 @@ class Strip:
         y0 = g0 - ENDCAP if y_from is None else min(y_from, g0 - ENDCAP)
         y1 = g1 + ENDCAP if y_to is None else max(y_to, g1 + ENDCAP)
         rect(cell, L_POLY, x - l / 2, y0, x + l / 2, y1)
+
+
+def lvt_implant(cell, strips):
+    """lvtn over the lvt gates of some strips; spans of one row closer than the implant's
+    spacing are joined, so the implant leaves no narrow gap."""
+    merged = [r for s in strips for r in s.lvt_spans()]
+    joined = True
+    while joined:
+        joined = False
+        for i in range(len(merged)):
+            for j in range(i + 1, len(merged)):
+                a, b = merged[i], merged[j]
+                gap = max(a[0], b[0]) - min(a[2], b[2])
+                if gap < 0.38 and a[1] < b[3] and b[1] < a[3]:
+                    merged[i] = (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]),
+                                 max(a[3], b[3]))
+                    del merged[j]
+                    joined = True
+                    break
+            if joined:
+                break
+    for r in merged:
+        rect(cell, L_LVTN, *r)
 
 
 # ---- bitcell -----------------------------------------------------------------------------------
@@ -334,12 +386,7 @@ def make_bitcell(lib, labels=True):
     # idle-port keeper: RVDD | MP10 (RWL) | a, on MR1's gate
     keep = Strip(c, yp, [("c", p["rbl"]), ("g", p["r1"], "XMP10"), ("c", p["a"])], pmos=True)
 
-    # threshold implant over the lvt devices
-    lv = LVT_ENC
-    rect(c, L_LVTN, read.x0 - lv, yn - lv, p["aq"] + DEV["XMAQ"]["l"] / 2 + lv,
-         p["yn_top"] + lv)
-    rect(c, L_LVTN, p["aqb"] - DEV["XMAQB"]["l"] / 2 - lv, yn - lv, latch_n.x1 + lv,
-         yn + max(DEV["XMAQB"]["w"], DEV["XMAQ"]["w"]) + lv)
+    lvt_implant(c, [read, latch_n, keep, latch_p])
 
     # diffusion contacts, one line each
     ny = read.node_y
@@ -371,6 +418,11 @@ def make_bitcell(lib, labels=True):
     latch_n.gate(c, "XMNQB", y_to=step_y)
     latch_p.gate(c, "XMPQ", y_from=step_y)
     latch_p.gate(c, "XMPQB", y_from=step_y)
+    # through the gap, a shared gate is as wide as its longer device, so it has no neck
+    for xg, n_dev, p_dev in (("r1", "XMR1", "XMP10"), ("g1", "XMNQ", "XMPQ"),
+                             ("g2", "XMNQB", "XMPQB")):
+        wl = max(DEV[n_dev]["l"], DEV[p_dev]["l"])
+        rect(c, L_POLY, p[xg] - wl / 2, pad_lo, p[xg] + wl / 2, step_y)
     poly_contact(c, p["r1"], t2)                      # RWL
     poly_contact(c, p["r3"], t2)                      # RWL
     poly_contact(c, p["r2"], t1)                      # q to MR2
@@ -418,10 +470,15 @@ def make_bitcell(lib, labels=True):
     rect(c, L_M3, x0, t2 - M3_W / 2, x1, t2 + M3_W / 2)
     # WWL: pads down to the met3 wordline over the NMOS row
     yw = p["ywwl"]
-    for x in ("aq", "aqb"):
+    # (the via stack keeps clear of the bitline's via beside a short access device)
+    for x, xs in (("aq", max(p["aq"], p["wbl"] + M1_PAD + 0.14)),
+                  ("aqb", min(p["aqb"], p["wblb"] - M1_PAD - 0.14))):
+        xs = q5(xs)
         mcon(c, p[x], t2)
-        rect(c, L_M1, p[x] - M1_PAD / 2, yw - M1_PAD / 2, p[x] + M1_PAD / 2, t2 + M1_PAD / 2)
-        stack_to_m3(c, p[x], yw)
+        rect(c, L_M1, min(p[x], xs) - M1_PAD / 2, t2 - M1_PAD / 2, max(p[x], xs) + M1_PAD / 2,
+             t2 + M1_PAD / 2)
+        rect(c, L_M1, xs - M1_PAD / 2, yw - M1_PAD / 2, xs + M1_PAD / 2, t2 + M1_PAD / 2)
+        stack_to_m3(c, xs, yw)
     rect(c, L_M3, x0, yw - M3_W / 2, x1, yw + M3_W / 2)
 
     if not labels:
@@ -484,8 +541,7 @@ def make_periphery(lib, p):
     x_vss = x_park + lpark / 2 + step
     pre = Strip(c, yp, [("c", x_rbl), ("g", x_pre, "XMPRE"), ("c", x_rvdd)], pmos=True)
     park = Strip(c, yn, [("c", x_rbl), ("g", x_park, "XMPARK"), ("c", x_vss)], pmos=False)
-    rect(c, L_LVTN, pre.x0 - LVT_ENC, yp - LVT_ENC, pre.x1 + LVT_ENC,
-         yp + DEV["XMPRE"]["w"] + LVT_ENC)
+    lvt_implant(c, [pre, park])
     diff_contact(c, x_rvdd, pre.node_y(x_rvdd))
     diff_contact(c, x_rbl, pre.node_y(x_rbl))
     diff_contact(c, x_rbl, park.node_y(x_rbl))
@@ -588,7 +644,7 @@ TRACK = 0.46       # met2 track pitch
 
 
 def subckt_ports(path, subckt):
-    with open(os.path.join(ROOT, path)) as f:
+    with open(cell_file(path)) as f:
         for line in f:
             words = line.split()
             if words[:2] == [".subckt", subckt]:
@@ -856,7 +912,7 @@ def make_column(lib):
 # ---- netlists for LVS ------------------------------------------------------------------------
 def without_wires(path):
     """A cell's SPICE lines without the estimated wire capacitors (C ... {cwire*...})."""
-    with open(os.path.join(ROOT, path)) as f:
+    with open(cell_file(path)) as f:
         return [ln for ln in f if not (ln[:1].upper() == "C" and "cwire" in ln)]
 
 
@@ -892,7 +948,11 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default="build/gds")
     ap.add_argument("--lvs", default="build/lvs")
+    ap.add_argument("--cells", default=os.path.join(ROOT, "cells"), help="folder of the cells' SPICE (to try a resize)")
     args = ap.parse_args()
+    global CELLS, DEV
+    CELLS = os.path.abspath(args.cells)
+    DEV = device_table()
     os.makedirs(args.out, exist_ok=True)
     os.makedirs(args.lvs, exist_ok=True)
 
