@@ -16,7 +16,10 @@ import os
 import re
 import sys
 
-import gdstk
+try:
+    import gdstk
+except ImportError:          # the netlist writer works without it; drawing needs it
+    gdstk = None
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = os.path.join(ROOT, "cells")     # --cells switches it
@@ -583,6 +586,11 @@ def make_periphery(lib, p):
 ROWS = 16
 
 
+def column_edge(p):
+    """x of the column's right side: the next column starts here, at its own left side."""
+    return q5(p["right"] + 1.2)
+
+
 def make_array(lib, top_name="array"):
     """16 bitcells mirrored in pairs (every read stack faces the same way: RBL on the left),
     a dummy row at each end, precharge and park below, and the supply straps."""
@@ -614,12 +622,22 @@ def make_array(lib, top_name="array"):
     for name, y in peri_y.items():
         label(top, L_M3, name, x0 + 0.2, y + y_peri)
 
-    # supply straps on the right: VSS on even rail rows, VDD on odd ones
-    x_vss, x_vdd = x1 + 0.35, x1 + 0.85
+    # supply straps on the right: VSS on even rail rows, VDD on odd ones; rails and wells run
+    # on to the column's edge, to meet the next column's
+    x_vss, x_vdd, x_edge = x1 + 0.35, x1 + 0.85, column_edge(p)
     for j in range(-2, ROWS + 2):
         y = j * h if j > -2 else y_peri
-        rect(top, L_M1, x1 - 0.2, y - 0.145, x_vdd + M1_PAD / 2, y + 0.145)
+        rect(top, L_M1, x1 - 0.2, y - 0.145, x_edge, y + 0.145)
         via1(top, x_vss if j % 2 == 0 else x_vdd, y)
+    # wordlines, PRE_N and PARK run on over the straps (met3 over met2) to the next column
+    lines = [row_y(row, p[k]) for row in range(ROWS) for k in ("t2", "ywwl")]
+    lines += [y + y_peri for y in peri_y.values()]
+    for y in lines:
+        rect(top, L_M3, x1 - 0.2, y - M3_W / 2, x_edge, y + M3_W / 2)
+    for poly in top.get_polygons(layer=L_NWELL[0], datatype=L_NWELL[1]):
+        (ax, ay), (bx, by) = poly.bounding_box()
+        if bx >= x1 - 1e-6:
+            rect(top, L_NWELL, x1 - 0.2, ay, x_edge, by)
     for x in (x_vss, x_vdd):
         rect(top, L_M2, x - M2_W / 2, y_peri, x + M2_W / 2, (ROWS + 1) * h)
     ymid = ROWS * h / 2
@@ -953,6 +971,8 @@ def main():
     global CELLS, DEV
     CELLS = os.path.abspath(args.cells)
     DEV = device_table()
+    if gdstk is None:
+        sys.exit("layout/column.py needs gdstk: python3 -m pip install gdstk")
     os.makedirs(args.out, exist_ok=True)
     os.makedirs(args.lvs, exist_ok=True)
 

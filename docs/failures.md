@@ -165,3 +165,27 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   back without error (16 errors before). Not yet in cells/readbuf.spice; listed in signoff/pending.
 - Run: timing bench at ss_cold with inner nodes saved (development run); macro, window and wake
   at ss_cold and sf_cold in the clean-clone sign-off run.
+
+## 20. Drawn column: precharge row, read-buffer order and the first resize trial
+- Symptom: the first array failed DRC and LVS (a cap_var_lvt on PRE_N); the first whole column
+  put 18.0 fF of wire on RBL; a trial resize (pull-ups pfet_01v8_lvt 0.42/0.35, write access
+  nfet_01v8 0.6/0.5) failed DRC in the bitcell (diffusion overhang, poly neck, met1 and met2
+  spacing).
+- Cause: the precharge device (W 0.6) in a row planned for the cell's 0.42 um pull-ups ran its
+  gate over the n-tap; the read buffer's first stage sat at the far end, so RBL's track ran the
+  buffer's whole height; the generator stepped the diffusion at the node's centre, within
+  0.25 um of the wider gate, narrowed a shared gate inside the gap, and put the WWL via stack on
+  the gate of a short access device next to the bitline's via.
+- Fix: the precharge row takes its height from the device; the first stage on top, next to the
+  array (RBL 12.1 fF); the diffusion steps 0.25 um clear of the wider gate, a shared gate keeps
+  its longer length across the gap, and the WWL stack keeps clear of the bitline's via.
+- Run: `signoff run build/dev_layout.toml --only drc,lvs,pex` and `signoff extract`
+  (development configuration of the drawn column; layout-level, no simulation).
+
+## 21. Two drawn columns side by side fail DRC
+- Symptom: two columns abutted at their width: nwell spacing 1.14 um (rule 1.27) and met1
+  spacing 0.125 um at the supply straps.
+- Cause: the array's wells and rails stopped at the cell's edge, short of the straps.
+- Fix: wells, rails and the met3 lines run on to the column's edge; columns abut at a pitch of
+  7.895 um, and the pair passes both decks.
+- Run: development configuration with the pair as its only cell, `--only drc`.
