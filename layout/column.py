@@ -1,15 +1,15 @@
 #!/usr/bin/env python3
-"""Drawn column of the SRAM: the bitcell, the 16-cell array with its dummies, precharge and park.
+"""Drawn column of the SRAM: bitcell, 16-cell array with dummies, precharge, park, read buffer.
 
-    python3 layout/column.py [--out build/gds] [--lvs build/lvs]
+    python3 layout/column.py [--out build/gds] [--lvs build/lvs] [--cells cells]
 
-writes build/gds/bitcell.gds, build/gds/array.gds and build/gds/column.gds, and the
-netlists that LVS compares them with (build/lvs/*.spice: the cells' SPICE with the estimated
-wire capacitors left out, since the drawn wires replace them).
+writes build/gds/bitcell.gds, build/gds/array.gds (column without its read buffer) and
+build/gds/column.gds, and the netlists that LVS compares them with (build/lvs/*.spice: the
+cells' SPICE with the estimated wire capacitors left out, since the drawn wires replace them).
 
-Device sizes come from the cells' SPICE files (cells/bitcell.spice, cells/column.spice), so
-the drawing follows a resize; the generator spaces the devices from their W and L.
-Coordinates are in um: x along the wordlines, y along the bitlines.
+Device sizes come from the cells' SPICE files (cells/bitcell.spice, cells/column.spice,
+cells/readbuf.spice), so the drawing follows a resize; the generator spaces the devices from
+their W and L. Coordinates are in um: x along the wordlines, y along the bitlines.
 """
 import argparse
 import os
@@ -356,7 +356,7 @@ def rails(cell, p, x0, x1):
             x = t0 + 0.12 + CT / 2 + i * (t1 - t0 - 0.24 - CT) / max(n, 1)
             box(cell, L_LICON, x, y, CT, CT)
             box(cell, L_MCON, x, y, CT, CT)
-    # implants: the tap's own, meeting the devices' halfway
+    # implants: the taps' own, meeting the device rows'
     rect(cell, L_PSDM, x0, -TAP_HALF - IMP_ENC, x1, p["yn"] - IMP_ENC)
     rect(cell, L_NSDM, x0, p["yp_top"] + IMP_ENC, x1, h + TAP_HALF + IMP_ENC)
     # device rows
@@ -371,7 +371,6 @@ def make_bitcell(lib, labels=True):
     h = p["h"]
     x0, x1 = p["left"], p["right"]
     rails(c, p, x0, x1)
-    # rows trim the implants the strips draw to meet the tap implants halfway
     yn, yp = p["yn"], p["yp"]
 
     # read stack: RBL | MR1 (RWL) | a | MR2 (q) | b | MR3 (RWL) | VSS, all read stacks face this way
@@ -820,7 +819,7 @@ def make_readbuf(lib, p):
     x_tap = q5(xp + wp + DIFF_SP + TAP_HALF)
 
     # taps, rails, wells and implants
-    ybot, ytop = -0.2, top_slots + 0.2
+    ybot = -0.2
     rect(c, L_TAP, x0, ybot, x0 + 2 * TAP_HALF, top_slots)
     rect(c, L_LI, x0, ybot, x0 + 2 * TAP_HALF, top_slots)
     rect(c, L_M1, x0 - 0.015, ybot, x0 + 2 * TAP_HALF + 0.015, h)
@@ -903,7 +902,7 @@ def make_readbuf(lib, p):
         rect(c, L_M3, min(x_line, xt(net)), yj - M3_W / 2, max(x_line, xt(net)), yj + M3_W / 2)
         via2(c, xt(net), yj)
     width = x_tap + TAP_HALF + NW_ENC - x0
-    print(f"readbuf {len(DEV) and sum(len(s['devs']) for s in stacks)} devices in "
+    print(f"readbuf {sum(len(s['devs']) for s in stacks)} devices in "
           f"{len(slots)} slots, {len(tracks)} tracks: {width:.2f} x {h - ybot:.2f} um")
     where = {net: (xt(net), (spans[net][0] + spans[net][1]) / 2)
              for net in ("SENSE", "Q", "QB", "VGND") if net in spans}
