@@ -48,7 +48,7 @@ XTM CLK SLEEP lre lwe pre_n rwld tbl pre_n wlenr wlenw sense park rvdd VDD VSS t
 XWL0 lsel wlenr wlenw rwl0 wwl0 rvdd VDD VSS wldrv
 XDR wlenr wlenw rwld rvdd VDD VSS dummyrow
 XRPT rwld pre_n park ltrim2 ltrim1 ltrim0 rvdd vgnd VDD VSS replica scale=4
-XRPS rwld pre_n park VSS VDD VSS rvdd tbl VDD VSS replica scale=1
+XRPS rwld pre_n park VSS VDD VSS rvdd tbl VDD VSS replica scale=1 pitches=84
 XCVG vgnd VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 XCA rwl0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + wwl0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
@@ -104,8 +104,8 @@ def ic_lines():
         for col, d0 in (("xca", 1), ("xcb", 0)):
             for r in range(16):
                 q = d0 if r == 0 else nb
-                out.append(f".ic v({copy}.{col}.xc{r}.q)={{{q}*vdd}} "
-                           f"v({copy}.{col}.xc{r}.qb)={{{1 - q}*vdd}}")
+                out.append(f".ic v({copy}.{col}.xc{r}_q)={{{q}*vdd}} "
+                           f"v({copy}.{col}.xc{r}_qb)={{{1 - q}*vdd}}")
     return "\n".join(out) + "\n"
 
 

@@ -62,7 +62,7 @@ def control(seq, period_ns=PERIOD_NS):
     used = sorted({f"{'w' if kind == 'w' else 'r'}wl{row}" for _, kind, row, _ in acc})
     wwl = [f"xcore.wwl{r}" for r in range(ROWS)]
     saves = (["p_clk", "xcore.pre_n", "xcore.wlenr", "xcore.wlenw", "xcore.sense", "xcore.rwld",
-              "xcore.tbl", "xcore.xtm.tdet", "xcore.xtm.rwldn", "xcore.xcol0.xrb.ck"]
+              "xcore.tbl", "xcore.xtm.tdet", "xcore.xtm.rwldn", "xcore.xcol0.xrb_ck"]
              + [f"xcore.{w}" for w in used if w.startswith("r")] + wwl
              + [f"uq{i}" for i in range(COLS)])
 
@@ -131,7 +131,7 @@ def control(seq, period_ns=PERIOD_NS):
         t_rise = cycle_rise_ns(k, period_ns)
         t_next = cycle_rise_ns(k + 1, period_ns)
         w(f"meas tran tpstart{k} when v(xcore.pre_n)=$&high90 fall=1 td={t_rise:.0f}n")
-        w(f"meas tran tcklow{k} when v(xcore.xcol0.xrb.ck)=$&low10 fall=1 td={t_rise:.0f}n")
+        w(f"meas tran tcklow{k} when v(xcore.xcol0.xrb_ck)=$&low10 fall=1 td={t_rise:.0f}n")
         w(f"meas tran tpend{k} when v(xcore.pre_n)=$&high90 rise=1 td={t_next:.0f}n")
         w(f"let ck_margin{k} = (tpend{k} - tpstart{k})/(tcklow{k} - tpstart{k})")
         margins.append(k)

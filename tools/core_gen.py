@@ -8,6 +8,10 @@ ROWS = 16
 COLS = 16
 # fixed code of the timing replica: TRIM2 TRIM1 TRIM0, 1 = leg on
 TIMING_CODE = 2
+# The timing replica's bitline is longer than a column's by 20 cell pitches, so that the slowest
+# column has swung near half of VDD when SENSE fires at fs_cold (48.5% on the read slice with
+# the drawn column) while ss_cold stays within its access budget.
+TIMING_PITCHES = 84
 
 
 def main():
@@ -48,7 +52,8 @@ def main():
     w("* replicas: trim (its bitline is the read buffers' VGND) and timing (fixed code, into SENSE)")
     w("XRPT rwld pre_n park ltrim2 ltrim1 ltrim0 rvdd vgnd VDD VSS replica scale=4")
     t = ["VDD" if (TIMING_CODE >> b) & 1 else "VSS" for b in (2, 1, 0)]
-    w(f"XRPS rwld pre_n park {t[0]} {t[1]} {t[2]} rvdd tbl VDD VSS replica scale=1")
+    w(f"XRPS rwld pre_n park {t[0]} {t[1]} {t[2]} rvdd tbl VDD VSS replica scale=1 "
+      f"pitches={TIMING_PITCHES}")
     w("* VGND decap: 16 stage-1 outputs of about 3 fF dump their charge into VGND as it falls; 300 fF")
     w("* (kit MIM, 2 fF/um2) keeps the zeros' share below a trim step")
     w("XCVG vgnd VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25")
