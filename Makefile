@@ -12,7 +12,7 @@ SIGNOFF_JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps generated macro test test-py signoff-run pending clean
+.PHONY: all deps generated layout macro test test-py signoff-run pending crossings clean
 
 all: macro
 
@@ -23,6 +23,11 @@ include rtl/rtl.mk
 deps:
 	$(PYTHON) -c 'import pytest' 2>/dev/null || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -c 'import numpy' 2>/dev/null || $(PYTHON) -m pip install -q numpy
+	$(PYTHON) -c 'import gdstk' 2>/dev/null || $(PYTHON) -m pip install -q gdstk
+
+# the drawn column's GDS and the netlists it is matched with (build/gds, build/lvs)
+layout: deps
+	$(PYTHON) layout/column.py
 
 # generated netlists and decks are rebuilt and must equal the committed ones
 generated:
@@ -33,20 +38,25 @@ generated:
 	$(PYTHON) benches/standby_gen.py | diff -u benches/standby.sp -
 	$(PYTHON) benches/timing_gen.py | diff -u benches/timing.sp -
 
-macro: deps rtl generated
+macro: deps rtl generated layout
 	$(SIGNOFF) sim -j 1 signoff/sram.toml macro --corner tt
 
 test-py: deps
 	$(PYTHON) -m pytest -q tests char/test_tables.py
 
-signoff-run: rtl
+signoff-run: rtl layout
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$c || status=1; done; exit $$status
+
+# each block's shortest bench at the crossings outside the five corners (about 25 minutes with
+# three runs at a time; not part of CI): docs/crossings.md
+crossings: rtl layout
+	$(PYTHON) tools/crossings.py -j 3
 
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 
-test: deps rtl generated test-py test-rtl
+test: deps rtl generated layout test-py test-rtl
 	@status=0; $(MAKE) --no-print-directory signoff-run || status=1; \
 	  $(MAKE) --no-print-directory pending; exit $$status
 

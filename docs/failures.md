@@ -230,3 +230,62 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
 - Fix: wells, rails and the met3 lines run on to the column's edge; columns abut at a pitch of
   7.895 um, and the pair passes both decks.
 - Run: development configuration with the pair as its only cell, `--only drc`.
+
+## 26. Capture clock, attempts 1 to 3: a shorter chain and the register's own inverters
+- Symptom: with the register clock cut to four stages after SENSE (pull-ups of the stages that
+  rest high in pfet_01v8_lvt 0.42/1), the read slice at sf_cold read a zero as a one (2 errors);
+  with the register's inner inverters mended, ss_cold failed the same way once SENSE came earlier.
+- Cause: attempt 1: the master's inner inverter m2 pulls up through pfet_01v8 0.42/0.15 (2.9 nA
+  at sf_cold); when ck rose m2 had reached 0.09 V, and the master's feedback, closed by ck, pulled
+  m1 back up. Attempt 2: the faster SENSE path put SENSE 10 ns before a zero's o2 settled at
+  ss_cold, and ck came 70 ns after that, before the master had flipped.
+- Fix: m2 and s2 (and Q, QB) pull up through pfet_01v8_lvt 0.42/1 (attempt 2); the chain is six
+  stages with 3 fF on c2 and c4 (attempt 3): ck comes 122 ns after a zero's o2 at ss_cold and
+  falls again within a quarter of the precharge phase at every corner (timing bench,
+  ck_return_margin).
+- Run: read slice (benches/swing.sp with inner nodes saved, a development copy) at the five
+  corners after each attempt: 2, 2 and 0 errors at the failing corner.
+
+## 27. SENSE detector, attempts 1 to 3: a trip that follows the cells, not the PMOS
+- Symptom: attempt 1, a Schmitt stage whose falling trip is a ratio of two pfet_01v8_lvt, fired
+  SENSE at 815 ns at fs_cold (TBL at 3% of VDD); attempt 2, the same with wider devices, left a
+  swing of 36% at fs_cold with 2 bit errors; each P-pulled detector fired late at ss_cold and
+  sf_cold (TBL near 0) and early at fs_cold.
+- Cause: near 0.55 V a detector's output rises by its PMOS current, so its effective trip on a
+  falling TBL follows the PMOS's speed as much as its DC trip; in a 300 ns ramp a plain inverter
+  tripped at 71% of VDD at fs_cold and 0.5% at sf_cold (transient runs of single detectors).
+- Fix: attempt 3: TBL meets a source. A small node tdd, precharged with the bitlines, is
+  discharged into TBL by an nfet_01v8_lvt whose gate is on RVDD, so it fires once TBL is about an
+  NMOS threshold below RVDD, the read ports' own device type; an inverter follows. A weak keeper
+  on tdd (pfet_01v8_lvt 0.42/1) held it against the NMOS at fs_cold and was left out. Swing on
+  the read slice (schematic column): 49.4% at fs_cold, 61% ss_cold, 73% tt, 74% ff_hot, 99% sf_cold.
+- Run: single-detector ramps at the five corners (development decks), then the read slice.
+
+## 28. RWLD-low detector and the precharge overlap
+- Symptom: the Schmitt stage of attempt 1 (input pair 0.42/2, feedback 2/0.35) never fired at
+  fs_cold within 3 us; a middle sizing (input pair 0.84/1) left 41 ns of overlap at fs_cold.
+- Cause: a deep trip needs a weak input pair against the feedback device, which then lifts the
+  output by a few pA; the middle sizing tripped with RWLD at 24% of VDD.
+- Fix: input pair pfet_01v8_lvt 0.6/1 against a 0.42/1 feedback device and 3/0.35 NMOS (trip
+  10% at fs_cold, 23% at ff_hot in single-detector ramps, 0.5 us at sf_cold), and the PRE_N
+  pull-down narrowed to 1 um so PRE_N leaves 90% of VDD later: overlap 0 at ss_cold, fs_cold and
+  ff_hot (gaps 319, 81 and 11 ns).
+- Run: timing bench at ss_cold, fs_cold, ff_hot and sf_cold (development runs).
+
+## 29. CLK to WLEN, attempt 1
+- Symptom: 200 ns at ss_cold (plan: 80).
+- Fix tried: prefd next to the output of a 1 um enable stack, wider enable drivers, precharge
+  NAND and PRE_N pre-driver: 133 ns at ss_cold, 88 fs_cold, 10 ff_hot (timing bench). The plan's
+  80 ns is still missed: the path keeps eight stages, and the PREF detector waits for PRE_N near
+  VDD by design. Two more attempts are owed, or another split of the 780 ns budget.
+- Run: timing bench at ss_cold, fs_cold and ff_hot (development runs).
+
+## 30. The drawn column slows the bitline against the timing replica
+- Symptom: with the extracted column in the read slice, the swing at SENSE fell from 65.6 to
+  50.3% at tt; with the off ports and replicas at the drawn pitch, to 43.6% at fs_cold.
+- Cause: the drawn cell pitch along the bitline is 2.755 um, not 2: the extracted RBL is 12.1 fF
+  a column against the estimate of 6.4, about 0.55 fF a cell.
+- Fix: the off ports' and replicas' wire estimates follow the drawn pitch (0.55 fF a cell); a
+  timing code of 1 gave 58.6% at fs_cold but SENSE 657 ns at ss_cold, so the code stays 2 and the
+  timing replica's line is 84 pitches long: 48.5% at fs_cold, SENSE 598 ns at ss_cold.
+- Run: read slice with the extracted column (signoff sim, development runs) at the five corners.
