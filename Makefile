@@ -12,7 +12,7 @@ SIGNOFF_JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps generated layout macro test test-py signoff-run pending crossings clean
+.PHONY: all deps generated layout macro test test-py signoff-run pending crossings macro-mismatch clean
 
 all: macro
 
@@ -51,6 +51,11 @@ signoff-run: rtl layout
 # three runs at a time; not part of CI): docs/crossings.md
 crossings: rtl layout
 	$(PYTHON) tools/crossings.py -j 3
+
+# the whole macro under mismatch, five seeds at tt and at ss_cold (about 2 hours of CPU; not part
+# of CI): docs/macro_mismatch.md
+macro-mismatch: rtl layout
+	$(PYTHON) tools/macro_mismatch.py -j 5
 
 pending:
 	@echo "---- signoff/pending ----"
