@@ -48,7 +48,10 @@ XTM CLK SLEEP lre lwe pre_n rwld tbl pre_n wlenr wlenw sense park rvdd VDD VSS t
 XWL0 lsel wlenr wlenw rwl0 wwl0 rvdd VDD VSS wldrv
 XDR wlenr wlenw rwld rvdd VDD VSS dummyrow
 XRPT rwld pre_n park ltrim2 ltrim1 ltrim0 rvdd vgnd VDD VSS replica scale=4
-XRPS rwld pre_n park VSS VDD VSS rvdd tbl VDD VSS replica scale=1 pitches=84
+XRPS0 rwld pre_n park VSS VDD VSS rvdd tbl VDD VSS replica scale=1 pitches=84
+XRPS1 rwld pre_n park VSS VDD VSS rvdd tbl VDD VSS replica scale=1 pitches=84
+XRPS2 rwld pre_n park VSS VDD VSS rvdd tbl VDD VSS replica scale=1 pitches=84
+XRPS3 rwld pre_n park VSS VDD VSS rvdd tbl VDD VSS replica scale=1 pitches=84
 XCVG vgnd VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 XCA rwl0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + wwl0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS

@@ -12,6 +12,11 @@ TIMING_CODE = 2
 # column has swung near half of VDD when SENSE fires at fs_cold (48.5% on the read slice with
 # the drawn column) while ss_cold stays within its access budget.
 TIMING_PITCHES = 84
+# Four timing replicas in parallel on TBL, each with its own devices, so SENSE follows the mean
+# of four read ports and trim legs rather than one: on the read slice at fs_cold the swing's
+# spread over ten mismatch samples fell from 25-67% to 33-60% of VDD (with a line of 100
+# pitches; docs/failures.md).
+TIMING_COPIES = 4
 
 
 def main():
@@ -52,8 +57,9 @@ def main():
     w("* replicas: trim (its bitline is the read buffers' VGND) and timing (fixed code, into SENSE)")
     w("XRPT rwld pre_n park ltrim2 ltrim1 ltrim0 rvdd vgnd VDD VSS replica scale=4")
     t = ["VDD" if (TIMING_CODE >> b) & 1 else "VSS" for b in (2, 1, 0)]
-    w(f"XRPS rwld pre_n park {t[0]} {t[1]} {t[2]} rvdd tbl VDD VSS replica scale=1 "
-      f"pitches={TIMING_PITCHES}")
+    for i in range(TIMING_COPIES):
+        w(f"XRPS{i} rwld pre_n park {t[0]} {t[1]} {t[2]} rvdd tbl VDD VSS replica scale=1 "
+          f"pitches={TIMING_PITCHES}")
     w("* VGND decap: 16 stage-1 outputs of about 3 fF dump their charge into VGND as it falls; 300 fF")
     w("* (kit MIM, 2 fF/um2) keeps the zeros' share below a trim step")
     w("XCVG vgnd VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25")
