@@ -25,7 +25,7 @@ Design review of the plan
    * - R1
      - a fixed delay can't serve both ff_hot and ss_cold
      - timing bench (own row timing_overlap) at all five corners; WLEN waits for PREF, no absolute delay
-     - open: overlap 0 at tt, ss_cold, sf_cold and ff_hot, 373 ns at fs_cold (RWLD detector, failures 16); CLK to WLEN 32 ns at tt, 200 at ss_cold (failures 17)
+     - open: overlap 0 at ss_cold, fs_cold, sf_cold and ff_hot after the RWLD-low detector's repair (failures 28, development runs); CLK to WLEN 133 ns at ss_cold against the 80 ns budget (failures 29)
    * - R2
      - a sense at CLK fall lets every code pass
      - window bench (own row trim_window): codes 0 to 7 on the whole core, printing how many codes fail each way; SENSE from a fixed-code timing replica
@@ -72,8 +72,8 @@ Design review of the plan
      - closed: a whole-core run holds 2.9 GB; the macro takes about 25 min a corner, wake 25, lowv (12 us clock) 32, window 8 to 17, timing 5, standby 3.5, swing and write about 1 (clean-clone runs, six at a time); the whole CI took 60 min
    * - R13
      - read_access must hold on the extracted column
-     - drawn column and its layout key
-     - not built (pending)
+     - drawn column (layout/column.py) and its layout key in signoff/sram.toml; signoff/column.toml holds it to DRC, LVS and extraction
+     - closed for the read path: every bench that includes the column simulates its extraction; the other blocks are schematics
    * - R14
      - parked RBL with MP10 on VDD holds 1,100 ports biased
      - MP10's source on RVDD, parked; standby bench prints the read ports' share with RVDD parked and not
@@ -81,7 +81,7 @@ Design review of the plan
    * - R15
      - precharge restarting at CLK fall meets a falling wordline
      - PRE_N falls only after RWLD is down; timing bench prints pre_wl_gap_ns and overlap_ns
-     - open: gap 5 ns at tt and under 1 ns at ff_hot, -186 ns at fs_cold (failures 16)
+     - closed at ss_cold, fs_cold, sf_cold and ff_hot in development runs (gaps 319, 81, and 11 ns; failures 28); tt in the sign-off run
 
 Second review of the plan
 -------------------------
@@ -117,3 +117,81 @@ Second review of the plan
      - model agreement on a slice without the level shifter
      - the model is not built: its bench must add lvlup with its kit-cell load to the slice and compare CLK rise to 50% of VDDD in both
      - not built (pending)
+
+Review of the first cut
+-----------------------
+
+The first landed circuit was read against its clean-clone sign-off run (schematic). Each case
+below has its failing run, its severity (high: a binding row or the main function fails at a
+corner; medium: an own row or a budget), the repair and the run that shows it. Figures marked
+"slice" come from the read slice (benches/swing.sp) with the drawn column extracted; the
+others name their bench. All are development runs of this step unless the README's table says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run that shows it
+   * - C1
+     - back-to-back reads at ss_cold and sf_cold: the second keeps the word before (80 bit
+       errors, wake 16, trim window 0), the read buffers' capture clock returning through four
+       pfet_01v8 0.42/0.15 pull-ups
+     - high
+     - six-stage register clock whose resting-high stages pull up through pfet_01v8_lvt 0.42/1;
+       the register's inner inverters and the Q drivers likewise (failures 26)
+     - timing bench prints ck_return_margin (precharge phase over the time to ck low, at least
+       2); window bench 4 codes at ss_cold and fs_cold (0 before); macro at the five corners in
+       the sign-off run
+   * - C2
+     - SENSE early at fs_cold (swing 20.5%, flag set, 96 errors), and the RWLD-low detector
+       tripping at 69% of VDD (overlap 371 ns)
+     - high
+     - SENSE detector on TBL's source side (an nfet_01v8_lvt threshold below RVDD, the read
+       ports' own type); RWLD-low Schmitt stage set by two pfet_01v8_lvt and a narrower PRE_N
+       pull-down (failures 27, 28)
+     - timing bench prints sense_trip_pct and rwld_trip_pct; overlap 0 at ss_cold, fs_cold,
+       ff_hot and sf_cold; slice swing 48.5% at fs_cold, 57% ss_cold, 61% tt and ff_hot, 96%
+       sf_cold
+   * - C3
+     - read access 1194 ns at ss_cold: CLK to WLEN 200 ns, SENSE 591, capture and level shift
+       about 600
+     - high
+     - faster enable path (CLK to WLEN 133 ns at ss_cold), lighter level-shifter inputs, QB from
+       s2 (failures 29)
+     - macro at ss_cold in the sign-off run; the plan's 80 ns CLK-to-WLEN budget is still missed
+       (signoff/pending, clk_wlen_budget)
+   * - C4
+     - write settle 819 ns at sf_cold (388 at ss_cold): the pfet_01v8 0.42/0.15 pull-up finishes
+       the rising node at 2.9 nA
+     - high
+     - see signoff/pending (write_time) for the attempts and their figures
+     - write bench at five corners, standby at ff_hot, SNM under mismatch
+   * - C5
+     - read energy 3.9 pJ: the level shifters took 2.6 pJ
+     - high
+     - level shifter as a latch flipped by self-cut current mirrors, about 1 fF of input (failures
+       20 to 23)
+     - macro at tt: 1.65 pJ (0.54 in the shifters), development run; sign-off run in the README
+   * - C6
+     - the MP10 fault moves the bitline levels by under 0.01% of VDD with a self-timed read
+     - medium
+     - no change to the design; the fault stays a listed miss and the read stack at minimum
+       length is planted instead (tests/faults/short_read_stack.patch)
+     - swing bench: 1.9% swing at fs_cold with the read-stack fault (48.5% without)
+   * - C7
+     - the drawn column's bitline is 12.1 fF against the estimate of 6.4 (cell pitch 2.755 um
+       along the bitline, not 2), so the timing replica ran ahead: swing 43.6% at fs_cold
+     - high
+     - off ports and replicas at the drawn pitch, timing replica line of 84 pitches (failures 30)
+     - slice with the extracted column at the five corners
+   * - C8
+     - under mismatch the swing at fs_cold spreads from 25 to 67% over ten samples (one timing
+       replica)
+     - high
+     - four timing replicas in parallel average the replica's part; the cell's own read current
+       still spreads the swing (signoff/pending, swing_mismatch)
+     - own row swing_mismatch (ten fixed-seed samples of the slice at fs_cold)

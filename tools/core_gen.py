@@ -14,8 +14,7 @@ TIMING_CODE = 2
 TIMING_PITCHES = 84
 # Four timing replicas in parallel on TBL, each with its own devices, so SENSE follows the mean
 # of four read ports and trim legs rather than one: on the read slice at fs_cold the swing's
-# spread over ten mismatch samples fell from 25-67% to 33-60% of VDD (with a line of 100
-# pitches; docs/failures.md).
+# spread over ten mismatch samples fell from 25-67% to 31-56% of VDD (docs/failures.md).
 TIMING_COPIES = 4
 
 

@@ -289,3 +289,16 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   timing code of 1 gave 58.6% at fs_cold but SENSE 657 ns at ss_cold, so the code stays 2 and the
   timing replica's line is 84 pitches long: 48.5% at fs_cold, SENSE 598 ns at ss_cold.
 - Run: read slice with the extracted column (signoff sim, development runs) at the five corners.
+
+## 31. Swing under mismatch at fs_cold, attempts 1 and 2
+- Symptom: ten fixed-seed mismatch samples of the read slice at fs_cold gave a swing at SENSE
+  from 25 to 67% of VDD (4 below 40%), with one timing replica (nominal 48.5%).
+- Cause: near threshold the read stack's current follows its threshold exponentially; the
+  timing replica is one read port and one trim leg, the cell another, and each spreads the
+  swing.
+- Fix tried: attempt 1, four timing replicas in parallel on TBL with a line of 100 pitches:
+  33 to 60% (4 below 40%; nominal 51.8%, but SENSE 639 ns at ss_cold against 598). Attempt 2,
+  four replicas at 84 pitches, kept: 31 to 56% (6 below 40%; nominal 48.5%). The cell's own
+  spread remains; a larger read stack (cell and layout) or a later SENSE (read access at
+  ss_cold) are the next attempts. Listed in signoff/pending (swing_mismatch).
+- Run: swing bench, `signoff sim ... swing --corner fs_cold --samples 10` (development runs).
