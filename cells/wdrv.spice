@@ -11,10 +11,12 @@ XND db D VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 p
 * WLENW turns the stack on with no gate between, and RWLD holds it until the dummy row is down.
 * nfet_01v8_lvt at L 0.35: 192 nA/um at fs_cold, where the write is hardest (nfet_01v8 at L 0.15
 * gives 7.6), and 13 pA/um off at ff_hot. At W 2 the line took 86 ns to fall to 10% at fs_cold.
-XNS0 WBL db y VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XNS1 WBLB D y VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XNE y WE z VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XNW z WLENW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.35 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* W 6: the held-low line sets the access device's Vgs, and at W 3 it sat 53 mV up while a
+* cell was written at fs_cold, which cost the access device about a third of its current.
+XNS0 WBL db y VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XNS1 WBLB D y VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XNE y WE z VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XNW z WLENW VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58
 XNR z RWLD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 
 * keepers: each holds its line up only while the other one is low, so they never fight the low line

@@ -53,7 +53,7 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   388 ns at ss_cold and 819 ns at sf_cold (limit 200 ns); tt 29 ns, ff_hot 6.5, fs_cold 65.
 - Cause: the cell's pull-up (pfet_01v8 0.42/0.15) gives about 2.9 nA at sf_cold: the last 10% of
   the rising node is slow.
-- Fix: open. Listed in signoff/pending (write_time) with its figures.
+- Fix: see entries 20 to 24.
 - Run: benches/write.sp through a development configuration, every corner.
 
 ## 8. Bitcell write access at fs_cold
@@ -165,3 +165,65 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   back without error (16 errors before). Not yet in cells/readbuf.spice; listed in signoff/pending.
 - Run: timing bench at ss_cold with inner nodes saved (development run); macro, window and wake
   at ss_cold and sf_cold in the clean-clone sign-off run.
+
+## 20. Write settle, attempt 1: wider pfet_01v8 pull-ups
+- Symptom: with pfet_01v8 pull-ups at L 0.15 widened to 1.26, 1.68 and 2 um the write settled in
+  350, 330 and 321 ns at sf_cold (819 ns at 0.42 um); fs_cold stayed near 90 ns.
+- Cause: the last 10% of the rising node is charged at small |Vds|, where these short devices
+  lose most of their current (drain-induced barrier lowering): at sf_cold, |Vds| = 0.2 V, W 2
+  gives 5.7 nA against 11.8 nA at |Vds| = VDD, and leaks 2.7 nA at ff_hot. The figure in entry
+  7 was also wrong: pfet_01v8 0.42/0.15 gives 1.38 nA at sf_cold with |Vds| = VDD (3.3 nA/um,
+  not the 1 um bin's 6.9) and 0.96 nA at |Vds| = 0.2 V; it leaks 0.49 nA at ff_hot.
+- Fix: none from this bin; measured every candidate bin instead (benches/unit_pullup.sp).
+- Run: benches/write.sp at sf_cold and fs_cold, unit_pullup at all five corners (development
+  configuration, schematic).
+
+## 21. Write settle, attempt 2: pfet_01v8_lvt pull-ups, the access device too weak at fs_cold
+- Symptom: pfet_01v8_lvt 1/1.25 pull-ups settled the write in 135 ns at sf_cold, but at
+  fs_cold the cell flipped only after 1.4 us (write_ns 1428). Wider access devices gave 558 ns
+  (1/0.8), 231 ns (2/0.8), 747 ns (1/0.5) and 272 ns (2/0.5) at fs_cold.
+- Cause: in pfet_01v8_lvt the fs current is about 40 times the sf one (pfet_01v8 0.42/0.15: 125
+  times, but from a much lower sf current). Against a write at fs_cold (far node raised 0.15 V,
+  |Vds| = 0.1 V) the 1/1.25 pull-up gives 188 nA; the 0.42/0.8 access device gives 162 nA there
+  even at full Vgs and Vds. Across
+  the lvt bins at L 0.8 to 1.5, settle time at sf_cold times this fight current stays near
+  15 000 ns nA, so a faster settle always asks for a stronger access device.
+- Fix: see entries 22 to 24.
+- Run: benches/write.sp at sf_cold and fs_cold (development configuration, schematic).
+
+## 22. Write settle, attempt 3: the write bitline held 53 mV above ground
+- Symptom: with the access device at 2/0.8 the cell fought its pull-up for about 140 ns at
+  fs_cold with both currents near 155 nA.
+- Cause: the write driver's three-high stack (nfet_01v8_lvt 3/0.35) held the low line at 53 mV
+  while it sank the access current, which cuts the access device's Vgs by as much. Weaker
+  pull-downs (nfet_01v8 0.42/0.18 and 0.42/0.15) helped little: 395 and 391 ns against 428 ns
+  (access 1/0.8, pull-ups 0.84/1.25).
+- Fix: the write driver's stack at W 6 holds the line at 16 mV: 181 ns in the same case.
+- Run: benches/write.sp at fs_cold with inner nodes saved (development runs, schematic).
+
+## 23. Write settle, attempt 4: slow write wordline at sf_cold
+- Symptom: pull-ups 0.84/1.25, access 1.5/0.5, write driver at W 6: 111 ns at fs_cold but
+  182 ns at sf_cold, against 144 ns with the former access device.
+- Cause: the larger access gates doubled the write wordline's load; its rise from WLENW took
+  97 ns (48 before) and the flip came 65 ns after its midpoint.
+- Fix: the row driver's write output at 3/0.35 (pull-up and pull-down) and its NAND2 stack at
+  1.26: 171 ns at sf_cold. The pull-down grows with the pull-up so the write wordline still
+  falls before RWLD, whose dummy row carries the former access load.
+- Run: benches/write.sp at sf_cold and fs_cold (development configuration, schematic).
+
+## 24. Write settle, attempt 5: settled within 200 ns at every corner
+- Fix: pull-ups pfet_01v8_lvt 0.84/1 (23 nA at sf_cold, |Vds| = 0.2 V; 1.77 nA off at ff_hot),
+  access nfet_01v8_lvt 2/0.5, pull-downs unchanged, the write driver's stack at W 6, the row
+  driver's write output at 3/0.35 and its NAND2 stack at 1.26.
+- Figures: write_ns 18.6 ns at tt, 98.7 at ss_cold, 8.4 at ff_hot, 152.9 at sf_cold, 91.7 at
+  fs_cold, the cell writing both ways at each; hold margin 83.6 mV mean minus three sigma (50
+  samples, tt, 0.55 V, 70 C; 115 mV before); standby_ua 0.614 uA at ff_hot (0.281 before; standby_total_ua 0.616).
+  The write wordline falls to 10% of VDD before RWLD by 13 ns at tt, 3.3 ns at ff_hot, 9.2 ns at
+  sf_cold, 109 ns at ss_cold and 188 ns at fs_cold (27 ns at sf_cold and 4.3 at ff_hot with the
+  former cell).
+- Open: the dummy row still carries 32 gates of 0.42/0.8, a third of a real row's access load
+  now; only the larger row pull-down keeps RWLD falling last.
+- Run: `signoff sim signoff/sram.toml write --corner tt,ss_cold,ff_hot,sf_cold,fs_cold`, `signoff
+  sim signoff/sram.toml snm --corner tt --samples 50 --at vdd=0.55 --at temp=70`, `signoff sim
+  signoff/sram.toml standby --corner ff_hot`; RWLD margins from benches/write.sp rerun with two
+  extra measures (development runs). All schematic-level.
