@@ -310,11 +310,12 @@ def bitcell_plan():
     lp = max(L["XMNQ"], L["XMPQ"])
     p["aq"] = p["wbl"] + step + L["XMAQ"] / 2
     p["q"] = p["aq"] + max(L["XMAQ"] / 2 + step, wide / 2)
-    p["g1"] = max(p["q"] + wide / 2, p["aq"] + L["XMAQ"] / 2 + 2 * LVT_ENC + lp / 2)
+    p["g1"] = max(p["q"] + max(wide / 2, lp / 2 + step),
+                  p["aq"] + L["XMAQ"] / 2 + 2 * LVT_ENC + lp / 2)
     # the two latch gates' poly pads sit on different tracks but nearly touch in y
     p["vss"] = p["g1"] + max(lp / 2 + step, (CT + 2 * PC_ENC + POLY_SP) / 2)
     p["g2"] = 2 * p["vss"] - p["g1"]
-    p["qb"] = p["g2"] + wide / 2
+    p["qb"] = p["g2"] + max(wide / 2, lp / 2 + step)
     p["aqb"] = p["qb"] + (p["q"] - p["aq"])
     p["wblb"] = p["aqb"] + step + L["XMAQB"] / 2
     # bitline tracks (met2) and the cell's edges
