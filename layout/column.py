@@ -292,6 +292,25 @@ def lvt_implant(cell, strips):
 
 
 # ---- bitcell -----------------------------------------------------------------------------------
+def access_fingers():
+    """Number and width of the write access device's fingers: as many as keep each finger no
+    wider than the NMOS row's other devices, so the cell stays short along the bitlines.
+    The fingers are entered in DEV as XMAQ.f0, XMAQ.f1, ...; LVS merges them back into one."""
+    cap = max(max(DEV[n]["w"] for n in ("XMNQ", "XMR1", "XMR2", "XMR3")), 0.42)
+    w = DEV["XMAQ"]["w"]
+    if (DEV["XMAQB"]["w"], DEV["XMAQB"]["l"]) != (w, DEV["XMAQ"]["l"]):
+        sys.exit("bitcell: XMAQ and XMAQB differ; the generator draws them as mirror images")
+    n = max(1, -int(-(w / cap - 1e-9) // 1))
+    while abs(q5(w / n) * n - w) > 1e-6 or q5(w / n) < 0.42:
+        if q5(w / n) < 0.42 or n > 16:
+            sys.exit(f"bitcell: XMAQ w={w} does not split into fingers on the 5 nm grid")
+        n += 1
+    for name in ("XMAQ", "XMAQB"):
+        for k in range(n):
+            DEV[f"{name}.f{k}"] = dict(DEV[name], w=q5(w / n))
+    return n
+
+
 def bitcell_plan():
     """x of every contact and gate column, and y of every row, from the device sizes."""
     L = {n: DEV[n]["l"] for n in DEV}
@@ -306,10 +325,20 @@ def bitcell_plan():
     p["r3"] = p["r2"] + L["XMR2"] / 2 + POLY_SP + L["XMR3"] / 2
     p["vss_r"] = p["r3"] + L["XMR3"] / 2 + step
     # latch with its write access
-    p["wbl"] = p["vss_r"] + 2 * (CT / 2 + DIFF_END) + DIFF_SP
+    # access fingers from the outside in, nodes alternating WBL and q, the last q shared
+    # with the pull-down; with an even count the strip starts on a q
+    nf = access_fingers()
+    la = L["XMAQ"]
+    x = p["vss_r"] + 2 * (CT / 2 + DIFF_END) + DIFF_SP
+    nodes, gates = [], []
+    for k in range(nf):
+        nodes.append((x, "wbl" if (nf - k) % 2 else "q"))
+        gates.append(x + step + la / 2)
+        x = gates[-1] + la / 2 + step
     lp = max(L["XMNQ"], L["XMPQ"])
-    p["aq"] = p["wbl"] + step + L["XMAQ"] / 2
-    p["q"] = p["aq"] + max(L["XMAQ"] / 2 + step, wide / 2)
+    p["aq"] = gates[-1] if nf == 1 else gates[1]     # the finger with WWL's contact
+    p["wbl"] = next(xn for xn, kind in nodes if kind == "wbl")     # the bitline's contact
+    p["q"] = gates[-1] + max(la / 2 + step, wide / 2)
     p["g1"] = max(p["q"] + max(wide / 2, lp / 2 + step),
                   p["aq"] + L["XMAQ"] / 2 + 2 * LVT_ENC + lp / 2)
     # the two latch gates' poly pads sit on different tracks but nearly touch in y
@@ -317,15 +346,20 @@ def bitcell_plan():
     p["g2"] = 2 * p["vss"] - p["g1"]
     p["qb"] = p["g2"] + max(wide / 2, lp / 2 + step)
     p["aqb"] = p["qb"] + (p["q"] - p["aq"])
-    p["wblb"] = p["aqb"] + step + L["XMAQB"] / 2
+    p["wblb"] = p["qb"] + (p["q"] - p["wbl"])
+    # the rest of the access strips, left and right
+    p["nodes_l"] = [(q5(xn), kind) for xn, kind in nodes]
+    p["gates_l"] = [q5(xg) for xg in gates]
+    p["nodes_r"] = [(q5(p["qb"] + p["q"] - xn), kind + "b") for xn, kind in nodes]
+    p["gates_r"] = [q5(p["qb"] + p["q"] - xg) for xg in gates]
     # bitline tracks (met2) and the cell's edges
     # RBL runs straight over its contacts; RVDD beside the read stack, clear of RWL's via
     p["rbl_m2"] = p["rbl"]
     p["rvdd_m2"] = p["a"] + 0.3
     p["left"] = p["rbl"] - CT / 2 - DIFF_END - NW_ENC
-    p["right"] = p["wblb"] + CT / 2 + DIFF_END + DIFF_SP / 2
+    p["right"] = p["nodes_r"][0][0] + CT / 2 + DIFF_END + DIFF_SP / 2
     # rows
-    wn = max(DEV[n]["w"] for n in DEV if n in BITCELL_N)
+    wn = max(DEV[n + ".f0" if n in ("XMAQ", "XMAQB") else n]["w"] for n in BITCELL_N)
     wp = max(DEV[n]["w"] for n in DEV if n in BITCELL_P)
     p["yn"] = TAP_HALF + DIFF_SP
     p["yn_top"] = p["yn"] + wn
@@ -336,7 +370,7 @@ def bitcell_plan():
     p["yp_top"] = p["yp"] + wp
     p["h"] = p["yp_top"] + DIFF_SP + TAP_HALF
     p["ywwl"] = p["yn"] + 0.2
-    return {k: q5(v) for k, v in p.items()}
+    return {k: v if isinstance(v, list) else q5(v) for k, v in p.items()}
 
 
 BITCELL_N = ["XMNQ", "XMNQB", "XMAQ", "XMAQB", "XMR1", "XMR2", "XMR3"]
@@ -378,10 +412,15 @@ def make_bitcell(lib, labels=True):
     read = Strip(c, yn, [("c", p["rbl"]), ("g", p["r1"], "XMR1"), ("c", p["a"]),
                          ("g", p["r2"], "XMR2"), ("n", p["r2"] + (p["r3"] - p["r2"]) / 2),
                          ("g", p["r3"], "XMR3"), ("c", p["vss_r"])], pmos=False)
-    # latch and write access: WBL | MAQ | q | MNQ | VSS | MNQB | qb | MAQB | WBLB
-    latch_n = Strip(c, yn, [("c", p["wbl"]), ("g", p["aq"], "XMAQ"), ("c", p["q"]),
-                            ("g", p["g1"], "XMNQ"), ("c", p["vss"]), ("g", p["g2"], "XMNQB"),
-                            ("c", p["qb"]), ("g", p["aqb"], "XMAQB"), ("c", p["wblb"])],
+    # latch and write access: WBL | MAQ | q | MNQ | VSS | MNQB | qb | MAQB | WBLB, each access
+    # device in fingers with WBL and q nodes alternating
+    nf = len(p["gates_l"])
+    left, right = [], []
+    for k in range(nf):
+        left += [("c", p["nodes_l"][k][0]), ("g", p["gates_l"][k], f"XMAQ.f{k}")]
+        right = [("g", p["gates_r"][k], f"XMAQB.f{k}"), ("c", p["nodes_r"][k][0])] + right
+    latch_n = Strip(c, yn, left + [("c", p["q"]), ("g", p["g1"], "XMNQ"), ("c", p["vss"]),
+                                   ("g", p["g2"], "XMNQB"), ("c", p["qb"])] + right,
                     pmos=False)
     # pull-ups: q | MPQ | VDD | MPQB | qb, under the same gates as the pull-downs
     latch_p = Strip(c, yp, [("c", p["q"]), ("g", p["g1"], "XMPQ"), ("c", p["vss"]),
@@ -396,11 +435,28 @@ def make_bitcell(lib, labels=True):
     diff_contact(c, p["rbl"], ny(p["rbl"]))           # read stack: RBL (MR1 drain)
     diff_contact(c, p["a"], ny(p["a"]))               # read stack: a (MR1 source, MR2 drain)
     diff_contact(c, p["vss_r"], ny(p["vss_r"]))       # read stack: VSS (MR3 source)
-    diff_contact(c, p["wbl"], latch_n.node_y(p["wbl"]))
     diff_contact(c, p["q"], latch_n.node_y(p["q"]))
     diff_contact(c, p["vss"], latch_n.node_y(p["vss"]))
     diff_contact(c, p["qb"], latch_n.node_y(p["qb"]))
-    diff_contact(c, p["wblb"], latch_n.node_y(p["wblb"]))
+    # access fingers: bitline contacts low, joined by an li bar under the storage node's
+    # contacts, which sit high and go up to the q and qb tracks
+    wf = DEV["XMAQ.f0"]["w"]
+    y_bl = yn + 0.04 + CT / 2 if nf > 1 else latch_n.node_y(p["wbl"])
+    y_st = yn + wf - 0.04 - CT / 2
+    for nodes in (p["nodes_l"], p["nodes_r"]):
+        bls = [xn for xn, kind in nodes if kind.startswith("wbl")]
+        for xn, kind in nodes:
+            if kind.startswith("wbl"):
+                diff_contact(c, xn, y_bl)
+            else:
+                box(c, L_LICON, xn, y_st, CT, CT)
+                box(c, L_LI, xn, y_st, CT + 2 * LI_ENC, CT)
+                rect(c, L_LI, xn - CT / 2, y_st, xn + CT / 2, p["t1"] + CT / 2)
+        if len(bls) > 1:
+            y_top = y_st - CT / 2 - LI_SP
+            if y_top - CT < TAP_HALF + LI_SP:
+                sys.exit(f"bitcell: access fingers of W {wf} leave no room for the WBL li bar")
+            rect(c, L_LI, min(bls) - CT / 2, y_top - CT, max(bls) + CT / 2, y_top)
     diff_contact(c, p["q"], latch_p.node_y(p["q"]))
     diff_contact(c, p["vss"], latch_p.node_y(p["vss"]))
     diff_contact(c, p["qb"], latch_p.node_y(p["qb"]))
@@ -415,8 +471,16 @@ def make_bitcell(lib, labels=True):
     keep.gate(c, "XMP10", y_from=step_y)
     read.gate(c, "XMR2", y_to=t1)
     read.gate(c, "XMR3", y_to=t2)
-    latch_n.gate(c, "XMAQ", y_to=t2)
-    latch_n.gate(c, "XMAQB", y_to=t2)
+    for side, gates, x_wwl in (("XMAQ", p["gates_l"], p["aq"]),
+                               ("XMAQB", p["gates_r"], p["aqb"])):
+        for k, xg in enumerate(gates):
+            latch_n.gate(c, f"{side}.f{k}", y_to=t2 if xg == x_wwl else None)
+    if nf > 1:
+        # the fingers' gates joined by a poly bar just over their endcaps
+        la = DEV["XMAQ"]["l"]
+        yb = yn + wf + ENDCAP
+        for gates in (p["gates_l"], p["gates_r"]):
+            rect(c, L_POLY, min(gates) - la / 2, yb, max(gates) + la / 2, yb + 0.15)
     latch_n.gate(c, "XMNQ", y_to=step_y)
     latch_n.gate(c, "XMNQB", y_to=step_y)
     latch_p.gate(c, "XMPQ", y_from=step_y)
@@ -446,6 +510,9 @@ def make_bitcell(lib, labels=True):
     ext = CT / 2 + LI_ENC
     rect(c, L_LI, p["r2"] - ext, t1 - li_half, p["g2"] + ext, t1 + li_half)     # q track
     rect(c, L_LI, p["g1"] - ext, t2 - li_half, p["qb"], t2 + li_half)           # qb track
+    far_qb = max(xn for xn, kind in p["nodes_r"] + [(p["qb"], "qb")] if kind == "qb")
+    if far_qb > p["qb"]:
+        rect(c, L_LI, p["qb"] - li_half, t1 - li_half, far_qb + li_half, t1 + li_half)
 
     # RBL: contact, met1 jog left, met2 bitline
     y = ny(p["rbl"])
@@ -460,7 +527,7 @@ def make_bitcell(lib, labels=True):
     rect(c, L_M2, p["rvdd_m2"] - M2_W / 2, 0, p["rvdd_m2"] + M2_W / 2, h)
     # WBL, WBLB
     for x in ("wbl", "wblb"):
-        y = latch_n.node_y(p[x])
+        y = y_bl
         mcon(c, p[x], y)
         via1(c, p[x], y)
         rect(c, L_M2, p[x] - M2_W / 2, 0, p[x] + M2_W / 2, h)

@@ -364,3 +364,19 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   sim signoff/sram.toml snm --corner tt --samples 50 --at vdd=0.55 --at temp=70`, `signoff sim
   signoff/sram.toml standby --corner ff_hot`; RWLD margins from benches/write.sp rerun with two
   extra measures (development runs). All schematic-level.
+
+## 37. Drawn column after the pull-up and write access resize
+- Symptom: with pull-ups pfet_01v8_lvt 0.84/1 and write access nfet_01v8_lvt 2/0.5,
+  layout/column.py drew a 7.225 by 4.575 um cell that failed DRC in Magic (diff/tap.2, poly.2,
+  poly.1b, licon.11) and KLayout (poly.2, licon.5), and LVS (MPQB drawn 1.49/0.84).
+- Cause: the qb node stood half a poly-contact pad (0.425 um) from the pull-down's gate
+  centre, whatever the pull-up's length, so MPQB's 1 um gate ran over the qb contact; the 2 um
+  access device alone set the NMOS row's height.
+- Fix: the storage nodes keep half the pull-up's length plus the contact spacing from the
+  shared gate; each access device is drawn as four fingers of 0.5 um (bitline contacts joined by
+  an li bar under the storage contacts, gates by a poly bar), so the cell is 12.075 by 3.175 um
+  and the column pitch 13.275 um. RBL carries 0.59 fF a cell, 12.9 fF on the whole column.
+- Run: `python3 layout/column.py && signoff run signoff/column.toml -j 4`: drc, lvs, pex and
+  faults pass; column_read (colread on the extracted column) gives 668.8 ns at fs_cold against
+  the 350 ns bar (696.4 ns on the former 4.575 um drawing). `signoff extract` on a development
+  configuration of the bitcell, array and column for the wiring figures (layout-level).
