@@ -7,6 +7,6 @@ XMR2 a D b VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 as=0.09 ad=0.09 ps=0.9 p
 XMR3 b VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.35 as=0.09 ad=0.174 ps=0.9 pd=1.78 m=48
 XMP10 a VSS RVDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 m=48
 
-* 48 cell pitches of bitline: 0.55 fF a cell on the drawn column (2.755 um pitch, extracted)
-Cw RBL VSS {cwire*0.55f*48}
+* 48 cell pitches of bitline: 0.59 fF a cell on the drawn column (3.175 um pitch, extracted)
+Cw RBL VSS {cwire*0.59f*48}
 .ends offcells

@@ -34,6 +34,6 @@ XT23 t2c TRIM2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.
 XMPRE RBLR PRE_N RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 as=0.174 ad=0.174 ps=1.78 pd=1.78 m={scale}
 XMPARK RBLR PARK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* 64 cell pitches of bitline: 0.55 fF a cell on the drawn column (2.755 um pitch, extracted)
-Cw RBLR VSS {cwire*0.55f*pitches}
+* cell pitches of bitline: 0.59 fF a cell on the drawn column (3.175 um pitch, extracted)
+Cw RBLR VSS {cwire*0.59f*pitches}
 .ends replica

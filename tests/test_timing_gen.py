@@ -109,11 +109,9 @@ def fake_deck(cycles, glitches, q_words):
     lines.append("V_tdet tdet vss " + pwl(tdet))
     lines.append("V_rwldn rwldn vss " + pwl(rwldn))
     lines.append(".ends faketm")
-    lines.append(".subckt fakerb vss")
-    lines.append("V_ck ck vss " + pwl(ck))
-    lines.append(".ends fakerb")
+    # the column is extracted flat, so the read buffer's clock is the net xrb_ck
     lines.append(".subckt fakecol vss")
-    lines.append("XRB vss fakerb")
+    lines.append("V_ck xrb_ck vss " + pwl(ck))
     lines.append(".ends fakecol")
     lines.append("XCORE 0 fakecore")
     reads = [k for k, c in enumerate(cycles) if c.get("kind") == "r"]
