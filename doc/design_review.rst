@@ -3,7 +3,8 @@ Review table
 ============
 
 The project's own record of the design review of the plan (findings R1 to R15, dated
-2026-12-21) and of a second review of the plan (cases S1 to S6). Each line names the bench or
+2026-12-21), of a second review of the plan (cases S1 to S6) and of the review of the first
+cut (cases C1 to C8). Each line names the bench or
 test that shows the finding handled, and its state. Figures are from schematic-level runs
 unless a line says otherwise; the runs are named in the datasheet's tables and in
 signoff/pending.
@@ -53,7 +54,7 @@ Design review of the plan
    * - R8
      - sf/fs swapped against the kit's header
      - write bench at every corner prints flip_ns and write_ns apart
-     - open: flip 5 to 51 ns everywhere, but the settle misses at ss_cold (388 ns) and sf_cold (819 ns), the worst corner as measured (failures 7)
+     - closed: settle 152.9 ns at sf_cold, the worst corner as measured, 98.7 at ss_cold (failures 32 to 36; clean-clone sign-off run of ce2d03c)
    * - R9
      - pull-ups slow at sf_cold
      - every block sized at the worse of ss/fs cold and sf cold (device tables); macro at sf_cold in the corner run
@@ -143,9 +144,10 @@ otherwise.
      - high
      - six-stage register clock whose resting-high stages pull up through pfet_01v8_lvt 0.42/1;
        the register's inner inverters and the Q drivers likewise (failures 26)
-     - timing bench prints ck_return_margin (precharge phase over the time to ck low, at least
-       2); window bench 4 codes at ss_cold and fs_cold (0 before); macro at the five corners in
-       the sign-off run
+     - closed for the reads: the macro reads without error at the five corners, wake 0 errors at
+       ss_cold and ff_hot, trim window 4 to 5 codes (clean-clone sign-off run of ce2d03c). Open
+       for the margin: the timing bench's ck_return_margin is 1.19 at ss_cold and below 0 at
+       sf_cold, where ck falls 40 ns after the next precharge ends (signoff/pending)
    * - C2
      - SENSE early at fs_cold (swing 20.5%, flag set, 96 errors), and the RWLD-low detector
        tripping at 69% of VDD (overlap 371 ns)
@@ -162,20 +164,25 @@ otherwise.
      - high
      - faster enable path (CLK to WLEN 133 ns at ss_cold), lighter level-shifter inputs, QB from
        s2 (failures 29)
-     - macro at ss_cold in the sign-off run; the plan's 80 ns CLK-to-WLEN budget is still missed
-       (signoff/pending, clk_wlen_budget)
+     - open: the macro reads right at the five corners but takes 1216 ns at ss_cold (clean-clone
+       sign-off run of ce2d03c); the plan's 80 ns CLK-to-WLEN budget is still missed (133 ns);
+       both in signoff/pending
    * - C4
      - write settle 819 ns at sf_cold (388 at ss_cold): the pfet_01v8 0.42/0.15 pull-up finishes
        the rising node at 2.9 nA
      - high
-     - see signoff/pending (write_time) for the attempts and their figures
-     - write bench at five corners, standby at ff_hot, SNM under mismatch
+     - pull-ups pfet_01v8_lvt 0.84/1, write access nfet_01v8_lvt 2/0.5 drawn as four fingers,
+       write driver stack 6 um and a 3 um write wordline driver (failures 32 to 37)
+     - closed: write 152.9 ns at sf_cold (the worst corner), standby 0.602 uA at ff_hot, hold SNM
+       83.6 mV at mean minus three sigma (clean-clone sign-off run of ce2d03c)
    * - C5
      - read energy 3.9 pJ: the level shifters took 2.6 pJ
      - high
      - level shifter as a latch flipped by self-cut current mirrors, about 1 fF of input (failures
        20 to 23)
-     - macro at tt: 1.65 pJ (0.54 in the shifters), development run; sign-off run in the README
+     - open again: 1.65 pJ (0.54 in the shifters) in a development run with the new shifter,
+       3.57 pJ (1.85 in the shifters) in the clean-clone sign-off run of ce2d03c after this step's
+       read-buffer, replica and cell changes; cause not yet analysed (signoff/pending)
    * - C6
      - the MP10 fault moves the bitline levels by under 0.01% of VDD with a self-timed read
      - medium

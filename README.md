@@ -4,9 +4,12 @@ A near-threshold 10T retention SRAM macro on SKY130 (sky130A) for a wake-up radi
 16 bits plus one calibration row, a core on VDD from 0.55 to 0.65 V over 0 to 70 C, and its
 controller and user port on VDDD (1.6 to 1.95 V). The read buffers take their ground from a
 replica bitline (a virtual ground, VGND) whose strength a 3-bit trim sets; a start-up search in
-SystemVerilog finds the trim after reset and after every wake. Reads are self-timed by a second,
-fixed replica. Retention: in standby the read ports, bitlines and their supply (RVDD) are parked
-at ground and the cells hold their data on VDD.
+SystemVerilog finds the trim after reset and after every wake. Reads are self-timed by four
+fixed-code timing replicas on one line, whose detector senses that line at a transistor's source,
+so SENSE follows the read ports' own threshold from sf to fs. Retention: in standby the read
+ports, bitlines and their supply (RVDD) are parked at ground and the cells hold their data on
+VDD. One column (16 cells, precharge, park and read buffer) is drawn (layout/column.py) and
+its extraction stands in the read path of every bench.
 
 ```
  VDDD  CLK RST_N SLEEP A[3:0] WE RE D[15:0]                 Q[15:0] CAL_DONE CAL_FLAG ERR
@@ -30,24 +33,30 @@ at ground and the cells hold their data on VDD.
 
 ## Results
 
-The table below is the sign-off run's own table (spec/table.md of `signoff run
-signoff/sram.toml`, run by `make test` on a clean clone of commit c08c9d9, 2026-12-22, 66
-minutes in all). Every figure comes from schematic-level simulation: no block is drawn yet, so
-none comes from an extracted layout. Its verdict: SIGNOFF OPEN. What misses, and why, is in
-signoff/pending; the design failures met so far are in docs/failures.md.
+The tables below are the sign-off run's own (spec/table.md of `signoff run` on each
+configuration), run by `bash .ci/run` (`make test`) on a clean clone of commit ce2d03c,
+2026-12-22, 86 minutes in all. Every block is simulated from its schematic except the column,
+which is drawn and simulated from its extraction in every bench that includes it; signoff's
+"on the schematic" in the status column says that some block of the bench is still a schematic.
+
+That run ended SIGNOFF FAIL for signoff/sram.toml, because read_access and read_energy missed
+and were not yet on the pending list; they are listed since, with their figures. After the run
+only signoff/pending, this README and the documents changed; no cell, bench or configuration. signoff/column.toml ended SIGNOFF OPEN (DRC in KLayout and Magic,
+LVS, extraction and the missing-contact fault pass; its one read row misses). What misses, and
+why, is in signoff/pending; the design failures met so far are in docs/failures.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Calibration, then a checkerboard and its inverse on four words, read back without error (typical) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Read access, clock rise to the slowest data bit, with the extracted column | at most 1000 | 1193.8 | ns | ss_cold | 1193.8 | 1193.8 | missed on the schematic |
-| Read bitline high minus low at the sense instant, worst data on the other 63 cells | at least 40 | 20.548 | % of VDD | fs_cold | 20.548 | 99.184 | missed on the schematic |
-| Hold static noise margin, mean minus three sigma under mismatch, at 0.55 V, tt, 70 C | at least 60 | 115.17 | mV | tt temp=70 vdd=0.55, 3sigma of 50 samples | 115.17 | 214.71 | met on the schematic |
-| Write without wordline boost, wordline rise to the slowest cell settled | at most 200 | 818.69 | ns | sf_cold | 6.478 | 818.69 | missed on the schematic |
-| Standby current from VDD of the 256 cells, the replicas and the periphery, parked | at most 1 | 0.28112 | uA | ff_hot | 0.28112 | 0.28112 | met on the schematic |
+| Read access, clock rise to the slowest data bit, with the extracted column | at most 1000 | 1216.4 | ns | ss_cold | 1216.4 | 1216.4 | missed on the schematic |
+| Read bitline high minus low at the sense instant, worst data on the other 63 cells | at least 40 | 47.78 | % of VDD | fs_cold | 47.78 | 98.741 | met on the schematic |
+| Hold static noise margin, mean minus three sigma under mismatch, at 0.55 V, tt, 70 C | at least 60 | 83.595 | mV | tt temp=70 vdd=0.55, 3sigma of 50 samples | 83.595 | 186.61 | met on the schematic |
+| Write without wordline boost, wordline rise to the slowest cell settled | at most 200 | 152.9 | ns | sf_cold | 8.404 | 152.9 | met on the schematic |
+| Standby current from VDD of the 256 cells, the replicas and the periphery, parked | at most 1 | 0.60165 | uA | ff_hot | 0.60165 | 0.60165 | met on the schematic |
 | Calibration settles within 16 cycles | at most 16 | 15 | cycles | tt | 15 | 15 | met on the schematic |
-| Calibration flag clear at the end of the search | at most 0 | 1 |  | fs_cold | 0 | 1 | missed on the schematic |
-| After calibration, a checkerboard and its inverse on four words read back without error | at most 0 | 96 | bits | fs_cold | 0 | 96 | missed on the schematic |
-| Read energy per 16-bit word at 0.6 V, tt, 27 C: VDD, and the level shifters' share of VDDD | at most 2 | 3.8791 | pJ | tt | 3.8791 | 3.8791 | missed on the schematic |
+| Calibration flag clear at the end of the search | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| After calibration, a checkerboard and its inverse on four words read back without error | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Read energy per 16-bit word at 0.6 V, tt, 27 C: VDD, and the level shifters' share of VDDD | at most 2 | 3.5731 | pJ | tt | 3.5731 | 3.5731 | missed on the schematic |
 | Real-number model against the transistors on read access | at most 15 |  | % |  |  |  | not measured |
 | Self-checking bench of the calibration logic around the model | at most 0 |  |  |  |  |  | not measured |
 | Reset test in Icarus: outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
@@ -55,12 +64,20 @@ signoff/pending; the design failures met so far are in docs/failures.md.
 | Worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | A correct read at 0.45 V, typical | at most 0 | 0 | bits | tt vdd=0.45 | 0 | 0 | met on the schematic (stretch) |
-| Read access at 0.45 V, typical | at most 5000 | 1218.8 | ns | tt vdd=0.45 | 1218.8 | 1218.8 | met on the schematic (stretch) |
-| Both read-bitline levels at SENSE move at most 1% of VDD between all-0 and all-1 neighbours (design review R10) | at most 1 | 0.0053385 | % of VDD | ff_hot | 3.6364e-05 | 0.0053385 | met on the schematic |
-| Adjacent trim codes among 1 to 7 that read 0x0000 and 0xFFFF on every bit, all 16 read buffers carrying the word (R2) | at least 3 | 0 | codes | ss_cold | 0 | 5 | missed on the schematic |
-| No error after a write with SLEEP asked, standby, wake, a new search and the words read back (R5) | at most 0 | 16 | errors | ss_cold | 0 | 16 | missed on the schematic |
-| Time the precharge is on while a wordline or RWLD is above 10% of VDD (R1, R15) | at most 0 | 371.25 | ns | fs_cold | 0 | 371.25 | missed on the schematic |
-| Standby current from VDD plus the level shifters' VDDD current, parked (second review, standby case) | at most 1 | 0.28294 | uA | ff_hot | 0.28294 | 0.28294 | met on the schematic |
+| Read access at 0.45 V, typical | at most 5000 | 1572.9 | ns | tt vdd=0.45 | 1572.9 | 1572.9 | met on the schematic (stretch) |
+| Both read-bitline levels at SENSE move at most 1% of VDD between all-0 and all-1 neighbours (design review R10) | at most 1 | 0.00027273 | % of VDD | sf_cold | 7.2727e-05 | 0.00027273 | met on the schematic |
+| Adjacent trim codes among 1 to 7 that read 0x0000 and 0xFFFF on every bit, all 16 read buffers carrying the word (R2) | at least 3 | 4 | codes | tt | 4 | 5 | met on the schematic |
+| No error after a write with SLEEP asked, standby, wake, a new search and the words read back (R5) | at most 0 | 0 | errors | ss_cold | 0 | 0 | met on the schematic |
+| Time the precharge is on while a wordline or RWLD is above 10% of VDD (R1, R15) | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| Read bitline swing at SENSE on the read slice under mismatch, every sample of ten (fixed seeds) | at least 40 | 26.809 | % of VDD | fs_cold sample 8 | 26.809 | 51.189 | missed on the schematic |
+| Standby current from VDD plus the level shifters' VDDD current, parked (second review, standby case) | at most 1 | 0.60686 | uA | ff_hot | 0.60686 | 0.60686 | met on the schematic |
+
+The drawn column alone (signoff/column.toml, extracted):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| The drawn column alone: its far cell takes the extracted bitline and 48 off ports to half of VDD within the plan's 350 ns sense budget | at most 350 | 687.23 | ns | fs_cold | 12.09 | 687.23 | missed |
+| The drawn column's bitline precharged at the read's start | at least 98 | 99.997 | % of VDD | fs_cold | 99.997 | 100.78 | met |
 
 ## Use
 
@@ -70,7 +87,7 @@ and the sky130A kit under $PDK_ROOT); they install the Python packages they need
     make        # builds the controller and runs the macro at the typical corner, printing its
                 # figures (about 25 minutes)
     make test   # CI: builds everything from source, runs the project's tests, `signoff run` on
-                # each configuration in signoff/, and prints signoff/pending (about an hour)
+                # each configuration in signoff/, and prints signoff/pending (about 90 minutes)
 
 A whole-core ngspice run holds about 2.9 GB, so `make test` lets signoff run six at a time
 (SIGNOFF_JOBS=6) on this machine's 24 GB.

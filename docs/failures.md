@@ -240,9 +240,11 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   m1 back up. Attempt 2: the faster SENSE path put SENSE 10 ns before a zero's o2 settled at
   ss_cold, and ck came 70 ns after that, before the master had flipped.
 - Fix: m2 and s2 (and Q, QB) pull up through pfet_01v8_lvt 0.42/1 (attempt 2); the chain is six
-  stages with 3 fF on c2 and c4 (attempt 3): ck comes 122 ns after a zero's o2 at ss_cold and
-  falls again within a quarter of the precharge phase at every corner (timing bench,
-  ck_return_margin).
+  stages with 3 fF on c2 and c4 (attempt 3): ck comes 122 ns after a zero's o2 at ss_cold. The
+  3 fF were dropped once the drawn column's wiring loaded the chain. On the drawn column the
+  clock's return is still slow at the cold corners: the timing bench's ck_return_margin is 1.19
+  at ss_cold and negative at sf_cold, where ck falls 40 ns after the next precharge ends
+  (clean-clone run of ce2d03c); the reads stay right, and it is listed in signoff/pending.
 - Run: read slice (benches/swing.sp with inner nodes saved, a development copy) at the five
   corners after each attempt: 2, 2 and 0 errors at the failing corner.
 
