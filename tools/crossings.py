@@ -49,8 +49,9 @@ def config_text():
 
 def run_one(out, bench, corner):
     folder = os.path.join(out, f"{bench}_{corner}")
-    cmd = ["signoff", "sim", os.path.join(out, "crossings.toml"), bench, "--corner", corner,
-           "--out", folder]
+    # nominal devices only: mismatch rows of the configuration would add their samples here
+    cmd = ["signoff", "sim", "-j", "1", os.path.join(out, "crossings.toml"), bench, "--corner",
+           corner, "--samples", "0", "--out", folder]
     proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
     table = os.path.join(ROOT, folder, "spec", "table.md")
     text = open(table).read() if os.path.exists(table) else ""

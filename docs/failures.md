@@ -382,3 +382,15 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   faults pass; column_read (colread on the extracted column) gives 668.8 ns at fs_cold against
   the 350 ns bar (696.4 ns on the former 4.575 um drawing). `signoff extract` on a development
   configuration of the bitcell, array and column for the wiring figures (layout-level).
+
+## 38. The crossing fs, 0.55 V, 70 C
+- Symptom: `make crossings` (docs/crossings.md, commit 8703f45): on the read slice at fs_hot
+  SENSE never fires (no swing figure), the timing bench measures no overlap for the same
+  reason, and standby reaches 2.02 uA (0.60 at ff_hot, 0.65 V). Every other row met at the six
+  crossings.
+- Cause: not yet shown with inner nodes. SENSE: the detector node tdd is likely held up by the
+  off-leakage of its pfet_01v8_lvt precharge device at a hot fast-PMOS corner, as the keeper of
+  entry 27 held it at fs_cold. Standby: the cells' pfet_01v8_lvt 0.84/1 pull-ups (entry 36) leak
+  most at fast PMOS and hot.
+- Fix: open; listed in signoff/pending (crossing_fs_hot).
+- Run: make crossings, schematic blocks with the drawn column extracted.
