@@ -1,6 +1,6 @@
 # Crossings
 
-Each block's shortest bench was run once at the crossings below, outside the five sign-off corners, by `make crossings` (tools/crossings.py) on commit 8703f45, 2026-12-22. The tables are signoff's own, from schematic-level runs with the drawn column extracted. A row marked missed or not measured is a failure at that crossing; each is mended or listed in signoff/pending.
+Each block's shortest bench was run once at the crossings below, outside the five sign-off corners, by `make crossings` (tools/crossings.py) with the cells and benches of commit 8703f45, 2026-12-22. The tables are signoff's own, from schematic-level runs with the drawn column extracted. A row marked missed or not measured is a failure at that crossing; each is mended or listed in signoff/pending.
 
 | crossing | process | VDD | temperature | passives | VDDD | what it crosses |
 |---|---|---|---|---|---|---|
