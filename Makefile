@@ -37,6 +37,7 @@ generated:
 	$(PYTHON) benches/window.py deck | diff -u benches/window.sp -
 	$(PYTHON) benches/standby_gen.py | diff -u benches/standby.sp -
 	$(PYTHON) benches/timing_gen.py | diff -u benches/timing.sp -
+	$(PYTHON) benches/pullup_gen.py | diff -u benches/unit_pullup.sp -
 
 macro: deps rtl generated layout
 	$(SIGNOFF) sim -j 1 signoff/sram.toml macro --corner tt

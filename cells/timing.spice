@@ -25,9 +25,10 @@ XICKN clki clkn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0
 XICKP clki clkn RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * dummy wordline down
-* Schmitt stage: RWLD falling trips it where the weak input pair XIRP1 against the feedback
-* device XIRP3 lets ry rise, a ratio of two pfet_01v8_lvt, so the P/N skew of sf and fs moves
-* it little. The narrow, long input pair puts that trip low, so precharge waits for RWLD near 0 V.
+* Schmitt stage: RWLD falling trips it where the long input pair XIRP1 against the feedback
+* device XIRP3 lets ry rise, a ratio of two pfet_01v8_lvt. The P/N skew still moves it: RWLD
+* stands at 24% of VDD at fs_cold and near 0 at the slow-PMOS corners when rwldn rises (timing
+* bench), so PRE_N's narrow pull-down below keeps the precharge off until RWLD is under 10%.
 XIRP1 ry RWLD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 as=0.174 ad=0.174 ps=1.78 pd=1.78
 XIRP2 rwldn RWLD ry VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=1 as=0.174 ad=0.174 ps=1.78 pd=1.78
 XIRP3 ry rwldn VSS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
