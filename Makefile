@@ -3,6 +3,7 @@
 #   make test     everything CI runs: builds from source, the project's own tests, signoff run on
 #                 each configuration in signoff/, then the pending list
 #   make tables   the device tables in char/tables (slow; not part of CI)
+#   make flow     the controller through the stock OpenROAD flow (build/flow; also a CI bench)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -12,7 +13,8 @@ SIGNOFF_JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps generated layout macro test test-py signoff-run pending crossings macro-mismatch clean
+.PHONY: all deps generated layout macro test test-py signoff-run pending crossings macro-mismatch flow \
+        flow-plot clean
 
 all: macro
 
@@ -57,6 +59,15 @@ crossings: rtl layout
 # of CI): docs/macro_mismatch.md
 macro-mismatch: rtl layout
 	$(PYTHON) tools/macro_mismatch.py -j 5
+
+# the controller through the stock OpenROAD flow on two cores, by hand (build/flow, about
+# 2 minutes); CI runs the same script as the bench flow
+flow:
+	NUM_CORES=2 bash flow/run.sh
+
+# the routed controller's picture for the datasheet (docs/flow_layout.png), after make flow
+flow-plot:
+	$${PYTHON_EXE:-python3} flow/plot.py
 
 pending:
 	@echo "---- signoff/pending ----"

@@ -50,7 +50,7 @@ Design review of the plan
    * - R7
      - kit cells on 0.55 V have microsecond edges
      - kit inverter and flop measured at 0.55 V at the five corners (make tables, char/tables/kitcells.csv); controller on VDDD
-     - closed for the measurement; flow at VDDD's Liberty and the routed netlist in the macro not built (pending)
+     - closed for the measurement and the flow: the controller routed by the kit's stock OpenROAD flow with no routing violation, setup slack 991.7 ns and hold slack 0.253 ns at the slow and fast Liberty of VDDD with a 5% derate (bench flow, flow/run.sh); the routed netlist is not simulated in the macro
    * - R8
      - sf/fs swapped against the kit's header
      - write bench at every corner prints flip_ns and write_ns apart

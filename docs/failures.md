@@ -394,3 +394,14 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   most at fast PMOS and hot.
 - Fix: open; listed in signoff/pending (crossing_fs_hot).
 - Run: make crossings, schematic blocks with the drawn column extracted.
+
+## 39. The stock flow's LVS does not run
+- Symptom: `make lvs` of the stock OpenROAD flow on the routed controller stopped before
+  comparing: KLayout 0.30.8 reported a pin-count mismatch (6 expected, 7 given) while reading the
+  flow's netlist joined with the platform's sky130hd.cdl, in sky130_fd_sc_hd__macro_sparecell.
+- Cause: the platform's cell netlist as installed on this machine; the controller's own netlist
+  was not reached.
+- Fix: none in the project; flow/run.sh leaves the flow's LVS out and says so. Routing (the
+  detailed router's violations) and timing at the slow and fast Liberty are judged (bench flow).
+- Run: the flow's `lvs` target on the work folder of `make flow` (layout-level, the controller
+  only).
