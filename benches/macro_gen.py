@@ -23,9 +23,9 @@ DECKS = {
     "wake": dict(title="wake: the whole macro, a write with SLEEP asked, standby, wake, a new "
                        "search and the words read back",
                  seq="+wake", period=4000, tstop_us=190),
-    "lowv": dict(title="lowv: the whole macro on a 12 us clock, calibration then "
-                       "checkerboards, 0x0000 and 0xFFFF",
-                 seq="+macro", period=12000, tstop_us=516),
+    "lowv": dict(title="lowv: the whole macro on a 12 us clock, calibration then a "
+                       "checkerboard and its inverse on two words, 0x0000 and 0xFFFF",
+                 seq="+lowv", period=12000, tstop_us=408),
 }
 
 CIN = (["c_clk", "c_rst_n", "c_sleep", "c_we", "c_re"] + [f"c_a{i}" for i in range(4)]

@@ -20,25 +20,22 @@ Co1 o1 VSS {cwire*1f}
 XMP2 o2 o1 RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMN2 o2 o1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* register clock, six stages after SENSE
+* register clock, four stages after SENSE
 * SENSE fires once the slowest bitline has swung about half of VDD; by then a zero's o2 has
-* flipped at every corner (read slice), and the six stages give the master time to settle. The
+* flipped at every corner (read slice), and the four stages give the master time to settle. The
 * drawn column's wiring loads them; no estimate is added.
-* c1, c3 and ckb rest high and must be back before the next precharge ends: their pull-ups are
-* pfet_01v8_lvt at L 1 (97 nA/um at ss_cold, 36 at sf_cold, against 11 and 6.9 for pfet_01v8 at
-* L 0.15) from VDD, on while they rest, so they leak nothing in standby.
+* c1 and ckb rest high and must be back before the next precharge ends: their pull-ups are
+* pfet_01v8_lvt at L 0.35 (1.27 uA/um at ss_cold, 653 nA/um at sf_cold) from VDD, on while they
+* rest, so their leakage never counts. c2 and ck rest low and pull up from RVDD at L 0.5, whose
+* off-current the read energy pays between accesses.
 XCI1N c1 SENSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI1P c1 SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI1P c1 SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCI2N c2 c1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCI2P c2 c1 RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI3N c3 c2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI3P c3 c2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI4N c4 c3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI4P c4 c3 RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI7N ckb c4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI7P ckb c4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI8N ck ckb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI8P ck ckb RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI3N ckb c2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI3P ckb c2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI4N ck ckb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI4P ck ckb RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * master, transparent while ck is low; its input pull-up from RVDD
 XMA1 m1 ck ma VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.063 ad=0.1218 ps=0.3 pd=1.42
@@ -56,8 +53,10 @@ XMF3 m1 ck md VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.8 as=0.063 ad=0.1218 ps
 XMF4 md m2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.063 ps=1.42 pd=0.3
 
 * slave, transparent while ck is high; it holds Q through standby on its VDD feedback
-XSA1 s1 ckb sa VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.063 ad=0.1218 ps=0.3 pd=1.42
-XSA2 sa m1 RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.063 ps=1.42 pd=0.3
+* Its input stack lifts s1 into the L 1 gates of s2 and Q: 0.84/0.35 from RVDD (0.42/0.5 took
+* 200 ns at sf_cold), off in standby.
+XSA1 s1 ckb sa VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.126 ad=0.2436 ps=0.3 pd=2.26
+XSA2 sa m1 RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.126 ps=2.26 pd=0.3
 XSA3 s1 ck sb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.063 ad=0.1218 ps=0.3 pd=1.42
 XSA4 sb m1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.063 ps=1.42 pd=0.3
 XSIN s2 s1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -43,8 +43,8 @@ test-rtl-sim: $(RTL_BUILD)/tb_sram_ctrl.vvp $(RTL_BUILD)/tb_reset.vvp
 	vvp -n $(RTL_BUILD)/tb_reset.vvp > $(RTL_BUILD)/tb_reset.log; \
 	  status=$$?; tail -n 2 $(RTL_BUILD)/tb_reset.log; exit $$status
 
-# The driver against the controller, each run in its own folder for its ops.txt; +macro and
-# +wake are the forms a deck uses
+# The driver against the controller, each run in its own folder for its ops.txt; +macro, +wake
+# and +lowv are the forms a deck uses
 RTL_DRV_RUN = rm -rf $(RTL_BUILD)/drv_$(1) && mkdir -p $(RTL_BUILD)/drv_$(1) && \
   cd $(RTL_BUILD)/drv_$(1) && vvp -n ../tb_drv.vvp $(2) > tb_drv.log; \
   status=$$?; tail -n 1 tb_drv.log; exit $$status
@@ -52,6 +52,7 @@ RTL_DRV_RUN = rm -rf $(RTL_BUILD)/drv_$(1) && mkdir -p $(RTL_BUILD)/drv_$(1) && 
 test-rtl-drv: $(RTL_BUILD)/tb_drv.vvp
 	$(call RTL_DRV_RUN,macro,+seq=macro +expect=macro)
 	$(call RTL_DRV_RUN,wake,+seq=wake +expect=wake)
+	$(call RTL_DRV_RUN,lowv,+lowv +period_ns=12000 +expect=lowv)
 	$(call RTL_DRV_RUN,flags,+wake +period_ns=1000 +expect=wake)
 	$(call RTL_DRV_RUN,no_cal_done,+macro +no_cal_done +expect=error)
 	$(call RTL_DRV_RUN,no_seq,+expect=error)

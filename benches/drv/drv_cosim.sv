@@ -10,9 +10,9 @@
 //   error <message>                          the driver gave up; no end line follows
 // mark is high from the CLK rise that runs the measured read to the next rise.
 //
-// Plusargs: +seq=macro or +seq=wake, +period_ns=4000, +reset_cycles=2. ngspice reads name=word
-// inside a model's string as a parameter reference and stops, so a deck names the sequence with
-// the bare flag +macro or +wake instead; numbers pass intact. A deck that also simulates the
+// Plusargs: +seq=macro, +seq=wake or +seq=lowv, +period_ns=4000, +reset_cycles=2. ngspice reads
+// name=word inside a model's string as a parameter reference and stops, so a deck names the
+// sequence with the bare flag +macro, +wake or +lowv instead; numbers pass intact. A deck that also simulates the
 // controller uses bench_cosim, which holds both in one Icarus simulation.
 `ifdef COSIM_COARSE
 // In ngspice the Icarus clock runs on 100 ns ticks, so that a SPICE time step that is cut back
@@ -159,6 +159,23 @@ module drv_cosim (
     read_word(0, 16'h0000);
   endtask
 
+  // The low-voltage run's sequence: the checkerboard and its inverse on two words, then the
+  // marked 0xFFFF read after 0x0000, about a third shorter than the macro's
+  task automatic run_lowv();
+    write_word(0, 16'hAAAA);
+    write_word(5, 16'h5555);
+    read_word(0, 16'hAAAA);
+    read_word(5, 16'h5555);
+    write_word(0, 16'h5555);
+    write_word(5, 16'hAAAA);
+    read_word(0, 16'h5555);
+    read_word(5, 16'hAAAA);
+    write_word(0, 16'h0000);
+    write_word(5, 16'hFFFF);
+    read_word(0, 16'h0000);
+    read_word(5, 16'hFFFF, 1'b1);
+  endtask
+
   // SLEEP is asked with the second write, which the controller still runs; the standby then
   // lasts four cycles, the second of which asks a read that must be refused.
   task automatic run_wake();
@@ -181,6 +198,7 @@ module drv_cosim (
     if (!$value$plusargs("seq=%s", seq)) begin
       if ($test$plusargs("macro"))     seq = "macro";
       else if ($test$plusargs("wake")) seq = "wake";
+      else if ($test$plusargs("lowv")) seq = "lowv";
       else                             seq = "";
     end
 
@@ -194,14 +212,15 @@ module drv_cosim (
       end
     join_none
 
-    if (seq != "macro" && seq != "wake") give_up({"unknown sequence '", seq, "'"});
+    if (seq != "macro" && seq != "wake" && seq != "lowv") give_up({"unknown sequence '", seq, "'"});
 
     repeat (reset_cycles + 1) next_slot();
     rst_n = 1'b1;
     wait_cal_done();
 
-    if (seq == "macro") run_macro();
-    else                run_wake();
+    if (seq == "macro")     run_macro();
+    else if (seq == "lowv") run_lowv();
+    else                    run_wake();
     end_sequence();
   end
 

@@ -2,7 +2,8 @@
 `timescale 1ns/1ps
 
 // Run in an empty folder with the driver's plusargs (+seq=..., +period_ns=...) and +expect=macro,
-// +expect=wake or +expect=error. With +no_cal_done the driver's cal_done input is held low.
+// +expect=wake, +expect=lowv or +expect=error. With +no_cal_done the driver's cal_done input is
+// held low.
 module tb_drv;
 
   real period = 4000.0;
@@ -163,10 +164,15 @@ module tb_drv;
     check(errors == 0 && ends == 1, "one end line, no error");
     check(t_end > t_last + 2.9 * period && t_end < t_last + 3.1 * period,
           "end three cycles after the last access's rise (two idle cycles)");
-    if (expect_seq == "macro") begin
-      check(writes == 10 && reads == 11 && refused == 0 && dones == 1,
-            $sformatf("macro counts: %0d writes, %0d reads, %0d refused, %0d cal_done",
-                      writes, reads, refused, dones));
+    if (expect_seq == "macro" || expect_seq == "lowv") begin
+      if (expect_seq == "macro")
+        check(writes == 10 && reads == 11 && refused == 0 && dones == 1,
+              $sformatf("macro counts: %0d writes, %0d reads, %0d refused, %0d cal_done",
+                        writes, reads, refused, dones));
+      else
+        check(writes == 6 && reads == 6 && refused == 0 && dones == 1,
+              $sformatf("lowv counts: %0d writes, %0d reads, %0d refused, %0d cal_done",
+                        writes, reads, refused, dones));
       check(mark_rises == 1 && mark_rise_t > mark_read_t - 0.01 && mark_rise_t < mark_read_t + 0.01,
             "mark rises once, at the rise that runs the 0xFFFF read");
       k = find_cycle(mark_read_t);
@@ -189,7 +195,8 @@ module tb_drv;
     void'($value$plusargs("period_ns=%f", period));
     if (!$value$plusargs("expect=%s", expect_seq)) expect_seq = "";
     hold_cal_done = $test$plusargs("no_cal_done");
-    check(expect_seq == "macro" || expect_seq == "wake" || expect_seq == "error",
+    check(expect_seq == "macro" || expect_seq == "wake" || expect_seq == "lowv"
+          || expect_seq == "error",
           "+expect names a known outcome");
     for (int b = 0; b < 16; b++) begin
       core.lo[b] = 1;
