@@ -119,4 +119,6 @@ Longer runs are make targets outside CI, with their results recorded in docs/:
 - layout/: the drawn column (column.py) and its pictures (plot.py, docs/layout_*.png)
 - char/: device tables; docs/: failures.md (each design failure), layout notes, crossings;
   doc/design_review.rst: the review table
+- model/: the core's real-number model (sram_model.sv), its bench (model_bench.py, the `model`
+  bench of signoff/sram.toml) and its parameter file at tt (params_tt.txt); docs/model.md
 - tests/: the project's own tests; tests/faults/: planted faults that signoff applies to a copy

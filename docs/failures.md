@@ -394,3 +394,54 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   most at fast PMOS and hot.
 - Fix: open; listed in signoff/pending (crossing_fs_hot).
 - Run: make crossings, schematic blocks with the drawn column extracted.
+
+## 39. Model bench, attempt 1: the model read a one as a zero at trim code 4
+- Symptom: in the first runs of the model bench at tt the model's bitline swing at SENSE was 94%
+  of VDD against 63% on the read slice; once that was mended, the model read row 1's one as a
+  zero at code 4 (its bitline at 0.33 V at SENSE against a trip of 0.30 V), where the slice
+  reads it with the bitline at 0.22 V.
+- Cause: the block decks held the four timing lines' trim pins low, while the core ties TRIM1
+  high (their fixed code 2), so the line's current was half and SENSE twice as late. Then the
+  model started the data bitline with RWLD, which is up 7 ns after the row's wordline at tt, and
+  its timing-line equation (the DC current against the ramp capacitance) gave 37.5 ns from RWLD
+  at 90% to the detector's trip where the block deck took 43.6 ns.
+- Fix: the timing lines at code 2 in every deck; the row's lead over RWLD (t_row_lead) in the
+  data bitline's time; the timing line's capacitance taken with RWLD high, so the ports' inner
+  nodes count (274 against 284 fF at ff_hot). The remaining gap stays in the access figure.
+- Run: `signoff sim signoff/sram.toml model --corner tt` and a copy of its stages deck with
+  extra measures (development runs, schematic blocks with the drawn column extracted).
+
+## 40. Model bench: the capture deck gave no rising Q at ss_cold
+- Symptom: the capture deck (SENSE to Q on the extracted column) measured no rising Q at
+  ss_cold.
+- Cause: the column's park device (nfet_01v8 0.42/0.15) held the bitline at 0.54 V after
+  450 ns at ss_cold; with a bench pull-down and VGND grounded from the start, stage 1 of the
+  one's buffer was pulled low before its bitline fell, and its keeper (pfet_01v8 0.42/0.15) had
+  restored o1 to only 0.16 V 450 ns later.
+- Fix: a bench nfet_01v8_lvt takes the bitline down, and VGND falls only after it, as the trim
+  replica's VGND does in a read.
+- Run: the bench's capture deck at ss_cold with inner nodes saved (development run).
+
+## 41. Model bench: leakage counted as capacitance at ff_hot
+- Symptom: at ff_hot the ramp gave 49.5 fF for the column's fixed bitline load (8.6 fF at tt)
+  and 427 fF for the timing line (295 fF at tt); at fs_cold the zeros' stage-1 outputs came out
+  negative.
+- Cause: the charge over the 300 ns window included leakage of up to 0.4 uA; at fs_cold a
+  zero's stage-1 output was still following VGND at the window's end, so its current there was
+  no static leakage.
+- Fix: the static current at both ends, linear in the level, is taken off; the timing line is
+  ramped down and back up, so its current cancels; the zeros' share is the plain difference of
+  the charges with 16 ones and 16 zeros, whose replica leakage cancels.
+- Run: `signoff sim signoff/sram.toml model --corner ff_hot,fs_cold` (development runs).
+
+## 42. The model's trim window is wider than the transistors'
+- Symptom: the model reads its 15 random words and their complements right at 6 or 7 codes of
+  1 to 7 at every corner, where the window bench on the whole core finds 4 or 5; no one ever
+  fails in the model.
+- Cause: the model's read buffer trips where its DC transfer does (stages 1 and 2 with VGND
+  held). In a read, VGND falls while the bitline of a one is still high, so stage 1 of a one is
+  pulled toward VGND before its bitline has fallen; the DC trip does not see that.
+- Fix: open, listed in signoff/pending (model_trip): a trip taken in a transient with VGND
+  falling at each code's rate.
+- Run: `signoff sim signoff/sram.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_cold`;
+  window bench figures from the README's sign-off run of ce2d03c.
