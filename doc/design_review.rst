@@ -116,8 +116,8 @@ Second review of the plan
      - closed in the logic
    * - S6
      - model agreement on a slice without the level shifter
-     - the model is not built: its bench must add lvlup with its kit-cell load to the slice and compare CLK rise to 50% of VDDD in both
-     - not built (pending)
+     - the model bench (model/model_bench.py) runs the read slice with lvlup and its kit-cell load and compares CLK rise to Q at 50% of VDDD on both sides, for a read of 1 and of 0: 3.1 to 11.4% at the five corners (docs/model.md)
+     - closed in the model bench
 
 Review of the first cut
 -----------------------

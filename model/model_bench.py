@@ -461,10 +461,16 @@ def ngspice(workdir, name, text):
     log = res.stdout + res.stderr
     with open(path[:-3] + ".log", "w") as f:
         f.write(log)
-    if res.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|failed", log,
-                                        re.M | re.I):
+    if res.returncode != 0 or ngspice_failed(log):
         raise BenchError(f"{name} failed in ngspice (see {name[:-3]}.log)")
     return log
+
+
+def ngspice_failed(log):
+    """An error, an aborted analysis or a failed measure in an ngspice log; a warning that
+    gmin or source stepping failed on the way to an operating point is none."""
+    return bool(re.search(r"^\s*Error|simulation\(s\) aborted|^\s*meas\b.*\bfailed!",
+                          log, re.M | re.I))
 
 
 def compile_model(workdir):

@@ -44,6 +44,14 @@ def test_read_columns_rejects_bad_files(text):
         mb.read_columns(text, 4)
 
 
+def test_ngspice_failed():
+    ok = "Warning: Dynamic gmin stepping failed\nNote: Transient op finished successfully\nt = 1\n"
+    assert not mb.ngspice_failed(ok)
+    assert mb.ngspice_failed(ok + " meas tran t_qa when v(qa)=8e-01 rise=1 td=1.5u failed!\n")
+    assert mb.ngspice_failed(ok + "Error: measure  t_qa  when(WHEN) : out of interval\n")
+    assert mb.ngspice_failed(ok + "doAnalyses: TRAN:  Timestep too small\nsimulation(s) aborted\n")
+
+
 # ---- currents, crossings, fits ---------------------------------------------------------------
 
 def sweep(fn, v_max=0.6, n=601):
