@@ -51,6 +51,9 @@ bitline then ends at 0.30 V, just above the buffer's trip of 0.295 V with VGND a
 the longer evaluation takes VGND at every code from 1, and code 0 fails the zeros: no code reads
 both ways there.
 
-The planted fault tests/faults/tdd_load.patch (0.5 pF on the SENSE detector's node) takes the
-slice's access at tt to 252 and 262 ns against the model's 148 and 158 ns: 41% (development
-run, the patch applied by hand and taken off).
+The planted fault tests/faults/tdd_load.patch (0.15 pF on the SENSE detector's node, which the
+timing-line equation does not see) takes model_agreement to 26.0% at tt, 27.1% at ss_cold and
+18.1% at ff_hot (9.4 at sf_cold, 11.2 at fs_cold): slice 181 and 191 ns against the model's 134
+and 144 ns at tt. At 0.5 pF it gave 41% at tt, but the slice's read at ss_cold no longer ended
+within the half period, so the bench stopped there. Both are development runs with the patch
+applied to a copy of the project.
