@@ -8,7 +8,13 @@ RTL_DRV      := benches/drv/drv_cosim.sv
 RTL_BENCH    := benches/drv/bench_cosim.sv $(RTL_DRV) $(RTL_COSIM)
 RTL_CORE     := tests/rtl/core_model.sv
 
-.PHONY: rtl test-rtl test-rtl-sim test-rtl-drv test-rtl-cosim test-rtl-synth
+# The real-number model of the core that the logic bench runs around: the one place that names
+# its source, its module and its parameter file
+LOGIC_MODEL        := model/sram_model.sv
+LOGIC_MODEL_MODULE := sram_model
+LOGIC_MODEL_ARGS   := +params=model/params_tt.txt
+
+.PHONY: rtl logic-bench test-rtl test-rtl-sim test-rtl-drv test-rtl-cosim test-rtl-synth
 
 rtl: $(RTL_BUILD)/sram_ctrl_cosim.vvp $(RTL_BUILD)/drv_cosim.vvp $(RTL_BUILD)/bench_cosim.vvp
 
@@ -34,10 +40,36 @@ $(RTL_BUILD)/tb_reset.vvp: tests/rtl/tb_reset.sv $(RTL_CTRL) | $(RTL_BUILD)
 $(RTL_BUILD)/tb_drv.vvp: tests/rtl/tb_drv.sv $(RTL_DRV) $(RTL_CORE) $(RTL_CTRL) | $(RTL_BUILD)
 	$(RTL_IVERILOG) -s tb_drv -o $@ $^
 
+# The reset test sets every register that Yosys finds in the controller
+RTL_REGS_CHECK = yosys -q -p 'read_slang $(RTL_CTRL); proc; \
+    tee -q -o $(1)/registers.txt select -list t:*dff* %x:+[Q] t:*dff* %d' && \
+  sed 's|.*/||' $(1)/registers.txt | sort > $(1)/registers_rtl.txt && \
+  sed -n '/task automatic set_registers/,/endtask/p' tests/rtl/tb_reset.sv | \
+    grep -o 'dut\.[a-z_]*' | sed 's/dut\.//' | sort > $(1)/registers_reset.txt && \
+  diff $(1)/registers_rtl.txt $(1)/registers_reset.txt >&2
+
+# signoff's logic bench (bench logic): the controller around the model (failures), then the reset
+# test (reset_unknown). Built afresh on every run, in $$SIGNOFF_DIR under signoff, so that a fault
+# planted in a copy is never hidden by an older build. A run passes on when its bench ended and
+# printed its figure once: exit 0, or 1 for failed checks, which the figure carries.
+LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(RTL_BUILD)/logic)
+LOGIC_RUN = vvp -n $(1) > $(2); status=$$?; cat $(2); \
+  test $$status -le 1 && test "$$(grep -cE '^$(3) = [0-9]+$$' $(2))" = 1
+
+logic-bench:
+	mkdir -p $(LOGIC_DIR)
+	$(RTL_IVERILOG) -DLOGIC_CORE=$(LOGIC_MODEL_MODULE) -s tb_logic -o $(LOGIC_DIR)/tb_logic.vvp \
+	  tests/rtl/tb_logic.sv $(RTL_CTRL) $(LOGIC_MODEL)
+	$(RTL_IVERILOG) -s tb_reset -o $(LOGIC_DIR)/tb_reset.vvp tests/rtl/tb_reset.sv $(RTL_CTRL)
+	$(call RTL_REGS_CHECK,$(LOGIC_DIR))
+	$(call LOGIC_RUN,$(LOGIC_DIR)/tb_logic.vvp $(LOGIC_MODEL_ARGS),$(LOGIC_DIR)/tb_logic.log,failures)
+	$(call LOGIC_RUN,$(LOGIC_DIR)/tb_reset.vvp,$(LOGIC_DIR)/tb_reset.log,reset_unknown)
+
 test-rtl: test-rtl-sim test-rtl-drv test-rtl-cosim test-rtl-synth
 
-# Self-checking bench and reset test
+# Self-checking bench against the behavioural core, and the reset test
 test-rtl-sim: $(RTL_BUILD)/tb_sram_ctrl.vvp $(RTL_BUILD)/tb_reset.vvp
+	$(call RTL_REGS_CHECK,$(RTL_BUILD))
 	vvp -n $(RTL_BUILD)/tb_sram_ctrl.vvp > $(RTL_BUILD)/tb_sram_ctrl.log; \
 	  status=$$?; tail -n 3 $(RTL_BUILD)/tb_sram_ctrl.log; exit $$status
 	vvp -n $(RTL_BUILD)/tb_reset.vvp > $(RTL_BUILD)/tb_reset.log; \
