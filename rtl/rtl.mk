@@ -49,9 +49,9 @@ RTL_REGS_CHECK = yosys -q -p 'read_slang $(RTL_CTRL); proc; \
   diff $(1)/registers_rtl.txt $(1)/registers_reset.txt >&2
 
 # signoff's logic bench (bench logic): the controller around the model (failures), then the reset
-# test (reset_unknown). Built afresh on every run, in $$SIGNOFF_DIR under signoff, so that a fault
-# planted in a copy is never hidden by an older build. A run passes on when its bench ended and
-# printed its figure once: exit 0, or 1 for failed checks, which the figure carries.
+# test (reset_unknown). Built afresh on every run, in SIGNOFF_DIR under signoff, so that a fault
+# planted in a copy is never hidden by an older build. The recipe fails unless each bench ran to
+# its end and printed its figure once; failed checks (exit 1) are carried by the figure.
 LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(RTL_BUILD)/logic)
 LOGIC_RUN = vvp -n $(1) > $(2); status=$$?; cat $(2); \
   test $$status -le 1 && test "$$(grep -cE '^$(3) = [0-9]+$$' $(2))" = 1

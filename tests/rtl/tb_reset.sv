@@ -25,8 +25,8 @@ module tb_reset;
   assign outputs = {core_a, core_we, core_re, core_d, core_trim, core_sleep, cal_done, cal_flag,
                     err, cal_lo, cal_hi};
 
-  // Every register of the controller, in one assignment. `make test-rtl` compares the names
-  // below with the registers that Yosys finds in rtl/sram_ctrl.sv.
+  // Every register of the controller, in one assignment. rtl/rtl.mk compares the names below
+  // with the registers that Yosys finds in rtl/sram_ctrl.sv before each run.
   task automatic set_registers(input logic [54:0] value);
     {dut.mode, dut.step, dut.code_u, dut.code_z, dut.hi_keep, dut.lo_keep, dut.flag_keep,
      dut.core_a, dut.core_we, dut.core_re, dut.core_d, dut.core_trim, dut.core_sleep,
