@@ -41,12 +41,12 @@ Design review of the plan
      - closed for the write: peak at most 1.1% of VDD at the five corners (development runs), both rows hold their data; the reads at the cold corners fail for other causes (failures 15, 19)
    * - R5
      - SLEEP at a write edge drops it; SLEEP during the search
-     - controller takes SLEEP only at a fall that launches nothing, after CAL_DONE; tests/rtl/tb_sram_ctrl.sv; wake bench (own row wake at ss_cold and ff_hot)
-     - logic bench around the model not built (pending)
+     - controller takes SLEEP only at a fall that launches nothing, after CAL_DONE; tests/rtl/tb_sram_ctrl.sv; wake bench (own row wake at ss_cold and ff_hot); logic bench around the model (tests/rtl/tb_logic.sv, row logic_bench)
+     - closed: the wake row met at ss_cold and ff_hot (clean-clone sign-off run of ce2d03c); the logic bench around the model has no failure with the model's tt parameter file, a write with SLEEP asked, refused requests in standby and during the searches, and every word read back after wake included (signoff sim, bench logic, tt)
    * - R6
      - one SAR pass ends on a window edge
-     - two passes on both patterns, midpoint, verify both (rtl/sram_ctrl.sv); tests/rtl/tb_sram_ctrl.sv over windows
-     - logic bench around the model and the hot-crossing make target not built (pending)
+     - two passes on both patterns, midpoint, verify both (rtl/sram_ctrl.sv); tests/rtl/tb_sram_ctrl.sv over windows; logic bench around the model, its four searches checked against the bench's own reads of each code; fault tests/faults/swapped_search.patch
+     - open: the logic bench has no failure and catches the swapped search (signoff sim, bench logic, tt), but the model's tt window is codes 1 to 7, so it sees one window only; the trim found at ss_cold run at the hot crossings is not built (pending)
    * - R7
      - kit cells on 0.55 V have microsecond edges
      - kit inverter and flop measured at 0.55 V at the five corners (make tables, char/tables/kitcells.csv); controller on VDDD
