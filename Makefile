@@ -4,6 +4,7 @@
 #                 each configuration in signoff/, then the pending list
 #   make tables   the device tables in char/tables (slow; not part of CI)
 #   make flow     the controller through the stock OpenROAD flow (build/flow; also a CI bench)
+#   make datasheet-plots  the datasheet's plots in doc/ (about 15 minutes; not part of CI)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -14,7 +15,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all deps generated layout macro test test-py signoff-run pending crossings macro-mismatch flow \
-        flow-plot clean
+        flow-plot datasheet-plots clean
 
 all: macro
 
@@ -68,6 +69,13 @@ flow:
 # the routed controller's picture for the datasheet (docs/flow_layout.png), after make flow
 flow-plot:
 	$${PYTHON_EXE:-python3} flow/plot.py
+
+# the datasheet's plots (doc/plot_*.png): the read slice over VDD and trim code, the hold
+# butterfly and standby over temperature, two ngspice runs at a time under build/datasheet
+# (about 15 minutes; not part of CI), drawn by KLayout
+datasheet-plots: rtl layout
+	$(PYTHON) tools/datasheet_plots.py simulate
+	$${PYTHON_EXE:-python3} tools/datasheet_plots.py plot
 
 pending:
 	@echo "---- signoff/pending ----"

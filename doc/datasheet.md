@@ -1,0 +1,284 @@
+# suilowram: datasheet
+
+A 256-bit near-threshold retention SRAM macro on SKY130 (sky130A): 15 words of 16 bits for the
+user and one calibration word, a 10T core on VDD from 0.55 to 0.65 V over 0 to 70 C, and a
+controller and user port on VDDD from 1.6 to 1.95 V. It keeps its data in standby with the read
+path parked, and it calibrates its own read reference after reset and after every wake.
+
+Every figure below comes from ngspice at schematic level, except the one drawn column, whose
+extraction stands in every bench that holds a column (see Electrical characteristics). No part
+of the macro other than the column has been drawn, and the routed controller has not been
+simulated with the core.
+
+## Block diagram
+
+```
+                 VDDD                           :                  VDD
+                                                :
+  CLK ------->+---------------------+           :    +--------------+    +------------------+
+  RST_N ----->| sram_ctrl           | A, WE, RE, D, TRIM | inlatch x25  |--->| rowdec           |
+  SLEEP ----->|  port guard         |------------------->| open while   |    | wldrv x16        |
+  A[3:0] ---->|  trim search        | CLK, SLEEP  :      | PRE_N is low |    | dummyrow (RWLD)  |
+  WE, RE ---->|  standby            |------+      :      +--------------+    +--------+---------+
+  D[15:0] --->|                     |      |      :      +--------------+             | RWL, WWL
+              |                     |      +------------>| timing, rvdd |             v
+  ERR <-------|                     |             :      +--------------+    +------------------+
+  CAL_DONE <--|                     |             :      | replicas:    |    | column x16       |
+  CAL_FLAG <--|                     |             :      |  trim (VGND) |--->|  16 10T cells    |
+  CAL_LO/HI <-|                     |<--+ q_core  :      |  timing x4   |    |  precharge, park |
+              +---------------------+   |         :      |  (SENSE)     |    |  read buffer     |
+                                        |         :      +--------------+    | + wdrv, each     |
+  Q[15:0] <-----------------------------+---------:------ lvlup x16 <--------+------------------+
+```
+
+The controller registers every request at CLK fall and hands it to the core, which runs it in
+the CLK high phase that follows. The core's read buffers take their ground from VGND, the
+bitline of a trim replica whose strength the 3-bit trim code sets; four fixed-code timing
+replicas time SENSE. Q leaves the core through 16 level shifters and is not registered again
+by the controller.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| CLK | in | VDDD | Clock. Requests are taken at its fall; the core precharges while it is low and runs the access while it is high. The benches use a 4 us period with a 50% duty cycle. |
+| RST_N | in | VDDD | Asynchronous reset, active low. Its release starts the calibration. |
+| SLEEP | in | VDDD | Standby request, taken at a CLK fall that launches no access; its release wakes the core and starts a new calibration. |
+| A[3:0] | in | VDDD | Word address, 0 to 14. Address 15 is the calibration word and is refused. |
+| WE | in | VDDD | Write request. |
+| RE | in | VDDD | Read request. WE and RE together are refused. |
+| D[15:0] | in | VDDD | Write data. |
+| Q[15:0] | out | VDDD | Read data, straight from the core's level shifters; it holds the last word read until the next read. |
+| ERR | out | VDDD | High for one cycle after a refused request: during calibration or standby, at address 15, or with WE and RE together. |
+| CAL_DONE | out | VDDD | High once the calibration has ended. It is low in reset and during each calibration; it stays high in standby and falls at the wake. |
+| CAL_FLAG | out | VDDD | High if the calibration found no clean window of trim codes or its check read failed. |
+| CAL_LO[2:0], CAL_HI[2:0] | out | VDDD | The lowest and highest trim codes of the window found (7 in CAL_LO when zeros failed at every code). |
+| VDD | supply | | Core supply, 0.55 to 0.65 V. |
+| VDDD | supply | | Controller, user port and level-shifter supply, 1.6 to 1.95 V. |
+| VSS | supply | | Ground of both domains. |
+
+Between the controller and the core (cells/core.spice) run CLK, SLEEP, A0 to A3, WE, RE, D0 to
+D15 and TRIM0 to TRIM2 at VDDD level, meeting gates only, and Q0 to Q15 back at VDDD level.
+
+## Operating conditions
+
+The specification's ranges, as signoff/sram.limits.toml holds them:
+
+| Quantity | Least | Typical | Greatest | Unit |
+|---|---|---|---|---|
+| VDD, core | 0.55 | 0.60 | 0.65 | V |
+| VDDD, controller and user port | 1.6 | 1.8 | 1.95 | V |
+| Temperature | 0 | 27 | 70 | C |
+
+The sign-off judges every row at five corners within these ranges. cwire scales the
+schematics' estimated wire capacitances; the extracted column carries its own.
+
+| Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors | cwire | VDDD (V) |
+|---|---|---|---|---|---|---|
+| tt | tt | 0.60 | 27 | typical | 1.0 | 1.8 |
+| ss_cold | ss | 0.55 | 0 | high | 1.11 | 1.6 |
+| ff_hot | ff | 0.65 | 70 | low | 0.89 | 1.95 |
+| sf_cold | sf (fast NMOS, slow PMOS) | 0.55 | 0 | typical | 1.0 | 1.6 |
+| fs_cold | fs (slow NMOS, fast PMOS) | 0.55 | 0 | typical | 1.0 | 1.95 |
+
+## Operation
+
+All registers of the controller change at CLK fall. A request (WE or RE with A, and D for a
+write) must stand at the fall; the benches set it a quarter period after CLK rise. The controller
+passes it to the core at that fall, the core's input latches follow while CLK is low and the
+bitlines precharge, and the core runs the access from the next CLK rise. Setup and hold times
+at the user port have not been characterised.
+
+**Reset and calibration.** While RST_N is low the controller is reset, CAL_DONE is low and the
+trim code is 4. From the first CLK fall after its release the controller searches the trim code
+on the calibration word (row 15): it writes 0xAAAA and finds the highest code that still reads
+the ones and the lowest that reads the zeros, by two successive approximations of reads at codes
+set bit by bit; it writes 0x5555 and searches again; it reads 0x5555 at the middle of the
+window that both patterns share, then writes 0xAAAA and reads it back at that code. CAL_DONE
+rises at the sixteenth fall, with CAL_FLAG set if the window was empty or a check read failed.
+Requests before CAL_DONE are refused with ERR.
+
+**Write.** WE high, RE low and A from 0 to 14 at a CLK fall: the word D is written in the next
+high phase. The write wordline rises after the precharge is off and the data settle in the
+cells within 200 ns of it (write_time below).
+
+**Read.** RE high, WE low and A from 0 to 14 at a CLK fall: from the next CLK rise the read
+wordline discharges the read bitlines of the ones, the timing replicas fire SENSE, and each
+read buffer compares its bitline against VGND and captures. Q shows the word after the read
+access time (read_access below) and holds it until the next read.
+
+**Sleep.** SLEEP high at a CLK fall that launches no access, after CAL_DONE: the core parks its
+read ports, bitlines and their supply RVDD at ground, and the cells hold their data on VDD.
+Requests in standby are refused with ERR; CLK may run. SLEEP low at a fall wakes the core and
+drops CAL_DONE; the core precharges during the next cycle and the calibration runs again from
+the fall after it, after which the words written before the standby read back unchanged
+(wake below).
+
+**Refused requests.** Address 15, WE and RE together, and any request during calibration or
+standby are refused: the core does nothing, and ERR is high from the fall that refused the
+request to the next fall.
+
+## Electrical characteristics
+
+The table is written by tools/datasheet.py from the sign-off run named in it; it will be
+regenerated from each clean-clone sign-off run, after which each configuration's figures stand
+in build/signoff/NAME/spec/values.csv:
+
+    python3 tools/datasheet.py --run "clean-clone run of COMMIT" \
+        --not-measured sram:ROW ...   # each row that the run did not measure
+
+In signoff/sram.toml, "schematic" means that the row's bench holds at least one block simulated
+from its schematic; every bench that holds a column simulates its extraction. The rows of
+signoff/column.toml are on the extracted column alone. The rows marked not measured had no bench
+in that run (the model, the logic bench and the flow; see signoff/pending). Energy is split in
+the macro bench into 1.72 pJ from VDD and 1.85 pJ from the level shifters' VDDD at tt (the same
+run); no figure splits it further by block.
+
+<!-- electrical table: written by tools/datasheet.py; edit that script, not this part -->
+
+Figures of the clean-clone run of ce2d03c (2026-12-22), read from each configuration's spec/values.csv by tools/datasheet.py. Least and greatest are over the row's corners and samples; the typical value is the tt corner's, and a mean-minus-three-sigma row shows its mean. A row is met when every value of the run is within its limit.
+
+**sram (signoff/sram.toml)**
+
+| Row | Limit | Least | Typical (tt) | Greatest | Unit | Worst at | Result | Simulated from |
+|---|---|---|---|---|---|---|---|---|
+| Calibration, then a checkerboard and its inverse on four words, read back without error (typical) (`function_tt`) | at most 0 | 0 | 0 | 0 | bits | tt | met | schematic |
+| Read access, clock rise to the slowest data bit, with the extracted column (`read_access`) | at most 1000 | 1216.4 | — | 1216.4 | ns | ss_cold | missed | schematic |
+| Read bitline high minus low at the sense instant, worst data on the other 63 cells (`bitline_swing`) | at least 40 | 47.78 | 62.862 | 98.741 | % of VDD | fs_cold | met | schematic |
+| Hold static noise margin, mean minus three sigma under mismatch, at 0.55 V, tt, 70 C (`hold_snm`) | at least 60 | 83.595 | 135.1 (mean) | 186.61 | mV | tt temp=70 vdd=0.55, 3sigma of 50 samples | met | schematic |
+| Write without wordline boost, wordline rise to the slowest cell settled (`write_time`) | at most 200 | 8.404 | 18.625 | 152.9 | ns | sf_cold | met | schematic |
+| Standby current from VDD of the 256 cells, the replicas and the periphery, parked (`standby`) | at most 1 | 0.60165 | — | 0.60165 | uA | ff_hot | met | schematic |
+| Calibration settles within 16 cycles (`cal_cycles`) | at most 16 | 15 | 15 | 15 | cycles | tt | met | schematic |
+| Calibration flag clear at the end of the search (`cal_flag`) | at most 0 | 0 | 0 | 0 |  | tt | met | schematic |
+| After calibration, a checkerboard and its inverse on four words read back without error (`function`) | at most 0 | 0 | 0 | 0 | bits | tt | met | schematic |
+| Read energy per 16-bit word at 0.6 V, tt, 27 C: VDD, and the level shifters' share of VDDD (`read_energy`) | at most 2 | 3.5731 | 3.5731 | 3.5731 | pJ | tt | missed | schematic |
+| Real-number model against the transistors on read access (`model_agreement`) | at most 15 |  |  |  | % |  | not measured |  |
+| Self-checking bench of the calibration logic around the model (`logic_bench`) | at most 0 |  |  |  |  |  | not measured |  |
+| Reset test in Icarus: outputs that are unknown after reset (`logic_reset`) | at most 0 |  |  |  |  |  | not measured |  |
+| The logic through the kit's stock OpenROAD flow: routing violations (`logic_routed`) | at most 0 |  |  |  |  |  | not measured |  |
+| Worst setup slack of the routed logic at the slow and fast corners, 5% derate (`logic_setup`) | at least 0 |  |  |  | ns |  | not measured |  |
+| Worst hold slack of the routed logic at the slow and fast corners, 5% derate (`logic_hold`) | at least 0 |  |  |  | ns |  | not measured |  |
+| A correct read at 0.45 V, typical (`low_voltage_read`) | at most 0 | 0 | 0 | 0 | bits | tt vdd=0.45 | met (stretch) | schematic |
+| Read access at 0.45 V, typical (`low_voltage_access`) | at most 5000 | 1572.9 | 1572.9 | 1572.9 | ns | tt vdd=0.45 | met (stretch) | schematic |
+| Both read-bitline levels at SENSE move at most 1% of VDD between all-0 and all-1 neighbours (design review R10) (`level_shift`) | at most 1 | 7.2727e-05 | 8.3333e-05 | 0.00027273 | % of VDD | sf_cold | met | schematic |
+| Adjacent trim codes among 1 to 7 that read 0x0000 and 0xFFFF on every bit, all 16 read buffers carrying the word (R2) (`trim_window`) | at least 3 | 4 | 4 | 5 | codes | tt | met | schematic |
+| No error after a write with SLEEP asked, standby, wake, a new search and the words read back (R5) (`wake`) | at most 0 | 0 | — | 0 | errors | ss_cold | met | schematic |
+| Time the precharge is on while a wordline or RWLD is above 10% of VDD (R1, R15) (`timing_overlap`) | at most 0 | 0 | 0 | 0 | ns | tt | met | schematic |
+| Read bitline swing at SENSE on the read slice under mismatch, every sample of ten (fixed seeds) (`swing_mismatch`) | at least 40 | 26.809 | — | 51.189 | % of VDD | fs_cold sample 8 | missed | schematic |
+| Standby current from VDD plus the level shifters' VDDD current, parked (second review, standby case) (`standby_total`) | at most 1 | 0.60686 | — | 0.60686 | uA | ff_hot | met | schematic |
+
+**column (signoff/column.toml)**
+
+| Row | Limit | Least | Typical (tt) | Greatest | Unit | Worst at | Result | Simulated from |
+|---|---|---|---|---|---|---|---|---|
+| The drawn column alone: its far cell takes the extracted bitline and 48 off ports to half of VDD within the plan's 350 ns sense budget (`column_read`) | at most 350 | 12.09 | 46.212 | 687.23 | ns | fs_cold | missed | extracted layout |
+| The drawn column's bitline precharged at the read's start (`column_precharged`) | at least 98 | 99.997 | 100.78 | 100.78 | % of VDD | fs_cold | met | extracted layout |
+
+<!-- end of the electrical table -->
+
+Four rows miss in that run, each listed with its reason in signoff/pending: read access
+(1216 ns at ss_cold against 1000 ns), read energy (3.57 pJ against 2 pJ, more than half of it in
+the level shifters), the bitline swing under mismatch (below), and the drawn column's own
+discharge budget (687 ns at fs_cold against 350 ns; the binding row is read access). The
+controller's rows through the stock OpenROAD flow were met in a development run since (no
+routing violation, 991.7 ns of setup slack and 0.253 ns of hold slack; README.md, Results), but
+not yet in a clean-clone sign-off run.
+
+## Mismatch and crossings
+
+**Bitline swing under mismatch** (row swing_mismatch, signoff/pending; docs/failures.md,
+entry 31). Ten fixed-seed mismatch samples of the read slice at fs_cold, the corner of the
+smallest nominal swing (47.8% of VDD), gave 26.8 to 51.2% of VDD in the clean-clone run of
+ce2d03c; four samples (26.8, 32.6, 37.6 and 39.3%) fall below the limit of 40%, so the row is
+missed. Near threshold the read stack's current follows its threshold exponentially, and the
+cell and the timing replica each spread the swing. Four timing replicas in parallel average the
+replica's part; the cell's own part remains. The next attempts are a larger read stack or a
+later SENSE, both paid in read access at ss_cold, which already misses.
+
+**Hold margin under mismatch** (row hold_snm). Fifty fixed-seed samples of one cell at 0.55 V,
+tt, 70 C in the same run: mean 135.1 mV, standard deviation 17.2 mV, mean minus three sigma
+83.6 mV against the limit of 60 mV; the smallest sample is 80.8 mV.
+
+The whole macro under mismatch (make macro-mismatch) and the trim window under mismatch have
+not been run; both stand in signoff/pending.
+
+**Crossings** (docs/crossings.md, "Crossings"). Each block's shortest bench was run once, with
+nominal devices, at six crossings outside the five corners: ff at 0.55 V and 70 C with high
+passives, ss at 0.65 V and 0 C with low passives, sf and fs at 0.55 V and 70 C, and ss_cold and
+ff_hot with the opposite passives (make crossings, cells of commit 8703f45, which equal those of
+ce2d03c). The hold row is judged at tt alone, so the hold bench has no row at the crossings.
+Every other row met except at fs, 0.55 V, 70 C: there the read slice never fires SENSE, so
+no read ends by itself and the timing bench measures nothing, and standby reaches 2.02 uA
+against 0.60 uA at the specification's ff, 0.65 V, 70 C. The likely causes, not yet shown with
+inner nodes, are the leakage of the SENSE detector's precharge device at hot fast PMOS, and the
+cells' pfet_01v8_lvt pull-ups. The specification does not name that crossing, so no row fails,
+but the case stands in signoff/pending (crossing_fs_hot). Elsewhere the smallest swing was
+52.2% of VDD (ff, 0.55 V, 70 C, high passives) and the slowest write 97.7 ns (ss_cold with low
+passives).
+
+## Plots
+
+The plots are drawn by tools/datasheet_plots.py (`make datasheet-plots`, not part of CI) from
+development runs of `signoff sim` on the cells of commit afddefb, whose circuits equal those of
+ce2d03c (only comments differ), on 2026-12-23. They are schematic-level, with the drawn column
+extracted in the read slice. The script draws them with KLayout, since matplotlib is not
+installed on this machine.
+
+**SENSE time against VDD.** `signoff sim signoff/sram.toml swing --corner C --at
+vdd=0.55,0.6,0.65 --samples 0` at each corner, which keeps its own temperature, VDDD and
+passives. SENSE is the read slice's self-timed sense instant after CLK rise; the macro's read
+access adds the read buffers' register clock, Q and the level shifter to it (1216 ns against
+617 ns of SENSE at ss_cold). SENSE comes latest at fs_cold, 159 ns after ss_cold at 0.55 V, and
+the specification judges read access at ss_cold alone.
+
+![SENSE time against VDD](plot_sense_vdd.png)
+
+| Corner | SENSE at 0.55 V (ns) | at 0.60 V | at 0.65 V | Swing at 0.55 V (% of VDD) | at 0.60 V | at 0.65 V |
+|---|---|---|---|---|---|---|
+| tt | 148.9 | 83.1 | 49.9 | 50.9 | 62.9 | 69.5 |
+| ss_cold | 617.3 | 256.7 | 109.7 | 60.4 | 67.2 | 60.0 |
+| ff_hot | 49.2 | 31.8 | 24.5 | 43.1 | 50.1 | 61.1 |
+| sf_cold | 349.4 | 171.5 | 92.8 | 98.7 | 98.8 | 98.8 |
+| fs_cold | 776.3 | 242.8 | 104.2 | 47.8 | 50.7 | 56.0 |
+
+Every one of these 15 runs read both copies of the slice right. The smallest swing, 43.1% of
+VDD, is at ff and 70 C with VDD at 0.55 V, a crossing that the sign-off does not run.
+
+**Bitline levels against the trim code.** A copy of the read slice with the trim code as a
+parameter, codes 1 to 7 at tt (0.6 V, 27 C), which also prints VGND at SENSE. VGND, the source
+of each read buffer's first stage, falls from 279 mV at code 1 to 165, 43, 8.4, 7.4, 0.1 and
+0 mV at code 7. At codes 1 and 2 the zero reads as a one (crosses in the plot); on the whole
+core the window bench finds four adjacent good codes at tt (trim_window). The high bitline
+stays between 595 and 606 mV; the low bitline moves between 197 and 250 mV with the SENSE
+instant (78 to 86 ns after CLK rise) rather than with the code. The read buffer's trip itself was not measured: it would need a
+sweep of RBL against each VGND level.
+
+![Bitline levels and VGND against trim code](plot_trim_levels.png)
+
+**Hold butterfly.** A copy of the hold bench (benches/snm.sp) that writes both curves, at
+0.55 V, tt, 70 C: nominal, and ten fixed-seed mismatch samples in grey. The nominal margin is
+144.5 mV in both lobes (the largest squares drawn); the ten samples give 113.3 to 158.4 mV.
+
+![Hold butterfly](plot_butterfly.png)
+
+**Standby against temperature.** `signoff sim signoff/sram.toml standby --corner ff_hot --at
+temp=0,27,70`, at ff and 0.65 V, the specification's standby conditions but for temperature.
+From VDD the macro draws 0.020 uA at 0 C, 0.068 uA at 27 C and 0.602 uA at 70 C; with the level
+shifters' VDDD current, 0.023, 0.071 and 0.607 uA. The 70 C figures equal the sign-off run's
+standby rows. The current grows about thirtyfold from 0 to 70 C; at 70 C the cells'
+pfet_01v8_lvt pull-ups account for about 0.45 uA by their device figure (cells/bitcell.spice), and at fs,
+0.55 V, 70 C the total reaches 2.02 uA (Crossings, above).
+
+![Standby current against temperature](plot_standby_temp.png)
+
+**Read energy by block.** No figure splits the read energy by block: the macro bench gives
+only its VDD part and the level shifters' VDDD part (given above the electrical table), so no
+plot is drawn.
+
+## Layout
+
+![The drawn column](../docs/layout_column.png)
+
+The drawn column (layout/column.py, rendered by layout/plot.py): 16 bitcells of 12.075 by
+3.175 um with the precharge, park and read buffer below them, 13.275 um wide (docs/layout.md).
+It is clean in DRC (KLayout and Magic) and LVS in the sign-off run of signoff/column.toml.
