@@ -4,7 +4,7 @@ Review table
 
 The project's own record of the design review of the plan (findings R1 to R15, dated
 2026-12-21), of a second review of the plan (cases S1 to S6) and of the review of the first
-cut (cases C1 to C8). Each line names the bench or
+cut (cases C1 to C8) and of this step (C9 to C11). Each line names the bench or
 test that shows the finding handled, and its state. Figures are from schematic-level runs
 unless a line says otherwise; the runs are named in the datasheet's tables and in
 signoff/pending.
@@ -162,11 +162,12 @@ otherwise.
      - read access 1194 ns at ss_cold: CLK to WLEN 200 ns, SENSE 591, capture and level shift
        about 600
      - high
-     - faster enable path (CLK to WLEN 133 ns at ss_cold), lighter level-shifter inputs, QB from
-       s2 (failures 29)
-     - open: the macro reads right at the five corners but takes 1216 ns at ss_cold (clean-clone
-       sign-off run of ce2d03c); the plan's 80 ns CLK-to-WLEN budget is still missed (133 ns);
-       both in signoff/pending
+     - faster enable path (failures 29 and 47), a four-stage register clock with fast resting-high
+       pull-ups, a wider slave input and master pull-down (failures 46 and 49), the slave's own
+       nodes to the level shifter (failures 48)
+     - closed: 960.3 ns at ss_cold (read of 1; 797.2 for a read of 0) in a development run of the
+       macro with these cells, 1030.5 before the last step and 1216 in the clean-clone run of
+       ce2d03c; CLK to WLEN is still over the plan's 80 ns at ss_cold (signoff/pending)
    * - C4
      - write settle 819 ns at sf_cold (388 at ss_cold): the pfet_01v8 0.42/0.15 pull-up finishes
        the rising node at 2.9 nA
@@ -179,10 +180,11 @@ otherwise.
      - read energy 3.9 pJ: the level shifters took 2.6 pJ
      - high
      - level shifter as a latch flipped by self-cut current mirrors, about 1 fF of input (failures
-       20 to 23)
-     - open again: 1.65 pJ (0.54 in the shifters) in a development run with the new shifter,
-       3.57 pJ (1.85 in the shifters) in the clean-clone sign-off run of ce2d03c after this step's
-       read-buffer, replica and cell changes; cause not yet analysed (signoff/pending)
+       20 to 23); its inputs taken from the slave's own nodes, so that for a one INB falls a stage
+       before IN rises and no mirror fights the other side (failures 48)
+     - open: 2.20 pJ at tt (0.52 in the shifters) in a development run of the macro, 3.57 pJ
+       (1.85) in the clean-clone run of ce2d03c; VDD's 1.68 pJ, mostly the precharge after the
+       read, is not split by block yet (signoff/pending)
    * - C6
      - the MP10 fault moves the bitline levels by under 0.01% of VDD with a self-timed read
      - medium
@@ -202,3 +204,23 @@ otherwise.
      - four timing replicas in parallel average the replica's part; the cell's own read current
        still spreads the swing (signoff/pending, swing_mismatch)
      - own row swing_mismatch (ten fixed-seed samples of the slice at fs_cold)
+   * - C9
+     - the register clock's delay after SENSE is the master's only time to follow a zero's o2,
+       which settles near SENSE: a clock 60 ns faster at ss_cold flipped Q back at tt
+     - high
+     - the master's pull-down stack at 0.84/0.35 together with the faster clock (failures 46, 49)
+     - read slice: ck 16 ns after a zero's m1 reaches 20% of VDD at tt, 86 to 132 ns at the cold
+       corners (development runs); three of ten mismatch samples at fs_cold read a bit wrong on the
+       slice, one at 57% swing (signoff/pending, swing_mismatch)
+   * - C10
+     - at fs, 0.55 V, 70 C the timing block's NAND3s lose to the off-leakage of their lvt
+       pull-ups, so no precharge and no read
+     - high (a crossing the specification's ranges allow)
+     - open: wider NMOS stacks or longer pull-ups in every NAND of the timing block (failures 44)
+     - read slice at the crossing with the timing block's nodes saved (development run)
+   * - C11
+     - the model's capture stage is measured with the master settled, so after the register's
+       change the model runs 19% fast at tt
+     - medium
+     - open: a capture deck whose SENSE rises with the bitlines still moving (failures 50)
+     - model bench at tt (development run); signoff/pending model_agreement

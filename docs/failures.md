@@ -456,3 +456,113 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   falling at each code's rate.
 - Run: `signoff sim signoff/sram.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_cold`;
   window bench figures from the README's sign-off run of ce2d03c.
+
+## 44. The crossing fs, 0.55 V, 70 C: cause shown
+- Symptom: entry 38. With inner nodes saved on the read slice at the crossing (a development
+  copy of the slice deck), PRE_N never falls in the precharge phase: before the read it stands
+  at 0.55 V, the sense latch stays set from power-up, slb low keeps WLENR off, and no read
+  wordline rises. The write enable WLENW also rises at CLK rise of a read.
+- Cause: the precharge request prn is a NAND3 of three nfet_01v8_lvt 0.42/0.35 in series against
+  three pfet_01v8_lvt pull-ups in parallel (1.0/0.35 and two 0.42/0.5). At fast PMOS and 70 C the
+  off pull-ups leak more than the slow-NMOS stack conducts, so prn sits at 0.50 V with every
+  input asking for it low. The write enable's NAND3 loses the same way. The SENSE detector's
+  node tdd also sagged (its pfet_01v8_lvt 0.42/0.35 precharge device against XITND), and a
+  0.42/1 precharge device mended that node alone (SENSE's detector then fired), but the read
+  still never starts.
+- Fix: open. Every NAND of the timing block whose lvt pull-ups are wider than its stack's NMOS
+  needs the NMOS stack wider or the pull-ups longer; listed in signoff/pending
+  (crossing_fs_hot).
+- Run: read slice with the timing block's nodes saved, fs, 0.55 V, 70 C (development
+  configuration with the crossing as a corner), before and after the tdd change.
+
+## 45. CI time, attempts 1 and 2
+- Symptom: 86 minutes with six runs at a time (entry 38's run), against 45.
+- Attempt 1: the lowv run now takes a shorter sequence (the checkerboard and its inverse on two
+  words, then the marked 0xFFFF read after 0x0000): 34 cycles of 12 us instead of 43, about a
+  fifth of its 43 CPU minutes.
+- Attempt 2: a profile of the whole-core decks. Run by hand without signoff's start-up file, the
+  macro deck spent 739 s in ngspice's subcircuit expansion (the kit's 180 model bins per device
+  type are copied for each instance, quadratic in the device count: 1.4 s for 300 devices, 148 s
+  for 3000). signoff's start-up file already sets ngbehavior=hsa, which takes 33 s for the same
+  deck, so the sign-off runs spend their time in the transient: about 250 time points a 4 us
+  cycle and 0.2 s a point, some 43 cycles a macro run. Nothing was saved there.
+- Cause: five macro runs of 36 minutes, two wake runs of 33, five window runs of 12 to 21 and the
+  lowv run, on six lanes; the plan's 4 us clock and the 16-cycle search fix the cycle count.
+- Fix: open (signoff/pending ci_time).
+- Run: `/usr/bin/time ngspice -b` on copies of the macro deck cut to 24 us, with and without
+  signoff's start-up file; flat decks of 300, 1200 and 3000 nfet_01v8 under each ngbehavior.
+
+## 46. Read access, attempt 2: the register clock and the slave
+- Symptom: read access 1216 ns at ss_cold (entry 38's run); on the read slice at ss_cold SENSE
+  came at 617 ns, the register clock 232 ns after it, the slave's s1 71 ns later and the
+  outputs and level shifter another 220 ns; at sf_cold the clock took 359 ns and s1 200.
+- Cause: the six clock stages pulled their resting-high nodes up through pfet_01v8_lvt 0.42/1
+  (97 nA/um at ss_cold, 36 at sf_cold, where L 0.35 gives 1272 and 653) and loaded the stage
+  before with a 1 um long gate; the slave's input stack (0.42/0.5 in series from RVDD) lifted s1
+  into the L 1 gates of s2 and Q.
+- Fix: four stages; the resting-high stages (c1, ckb) pull up through 0.42/0.35, on while they
+  rest, so their leakage never counts; the slave's input stack is 0.84/0.35. Read slice: the
+  read of 0 at 836 ns at ss_cold (1137 before) and 579 at sf_cold (1242); the capture clock's
+  return margin 2.42 at ss_cold, 5.32 sf_cold, 22.3 tt, 4.91 fs_cold (timing bench; 1.19 and
+  negative before). A further step, the c2 and ck pull-ups at 0.84/0.5, let ck rise 10 ns after a
+  zero's m1 had reached a fifth of its fall at tt, and the master's feedback pulled m1 back: the
+  read of 0 flipped Q back at 260 ns. It was not kept; at tt the kept chain gives ck 10 ns after
+  m1 reaches 20% of VDD (94 and 104 ns), the thinnest of the corners (130 ns at ss_cold).
+- Run: read slice with inner nodes (development copies of benches/swing.sp) at ss_cold, sf_cold,
+  fs_cold and tt; timing bench at ss_cold, sf_cold, tt and fs_cold (development runs).
+
+## 47. CLK to WLEN, attempt 2
+- Symptom: 141 ns at ss_cold and 191 at sf_cold (timing bench, development runs).
+- Cause: clki, which gates three enable stacks, rose through pfet_01v8_lvt 0.42/0.5 (70 ns at
+  sf_cold), and the read enable's four-high stack of 1 um took 44 ns from prefd at ss_cold.
+- Fix: clki pull-up 1.0/0.35 (from RVDD, off in standby) and the stack at 1.5 um. Read slice:
+  WLENR at 94 ns at ss_cold (120 before), 71 at sf_cold (151), 63 at fs_cold; 26.4 ns at tt on
+  the whole core (timing bench). The plan's 80 ns is met at sf_cold and fs_cold on the slice but
+  not at ss_cold, where PRE_N reaches the far end at 43 ns and prefd at 62.
+- Run: read slice with the timing block's nodes saved (development copy) at ss_cold, sf_cold and
+  fs_cold; timing bench at tt.
+
+## 48. Read energy, attempt 2: the level shifter's inputs overlapped
+- Symptom: 3.57 pJ at tt (1.72 from VDD, 1.85 in the level shifters), against 1.65 in the
+  shifter's development run.
+- Cause: with inner nodes on the whole macro at tt (a development copy of benches/macro.sp), the
+  sixteen shifters drew 1.47 pJ in the 200 ns after the marked read's SENSE: Q rose through its
+  inverter 12 ns before QB fell (93 ns at ss_cold), and while both inputs stood high each
+  shifter's mirror fought the pull-down of its other side. VDD's 1.74 pJ is mostly the
+  precharge that follows (0.54 pJ in 60 ns after PRE_N falls) and the access's start; not split
+  by block yet.
+- Fix tried: a cross-coupled NOR pair for Q and QB (break before make): the slice's four flips
+  took 0.148 pJ against 0.272, but the read of 1 came 119 ns later at ss_cold. Kept: the slave's
+  own nodes drive the shifter (QB is the slave's input node, Q its inverter), so for a one INB
+  falls a stage before IN rises, and the output inverters are gone: 0.135 pJ for the four flips
+  at tt, the read of 1 at 959 ns and of 0 at 739 on the slice at ss_cold (982 and 822 before).
+  Standby 0.569 uA at ff_hot (0.602 before).
+- Run: macro with inner nodes at tt and ss_cold, then the read slice with both registers preset
+  opposite (development copies) at tt and ss_cold for each variant; standby bench at ff_hot.
+
+## 49. Read access, attempt 3: the register's clock against its master
+- Symptom: after entries 46 to 48 the macro read in 1030.5 ns at ss_cold (read of 1; 819.4 for a
+  read of 0) in a development run, against 1000; on the slice SENSE came at 599 ns and the
+  register clock 160 ns after it.
+- Cause: the clock's two rising stages (c2, ck) pull up through pfet_01v8_lvt 0.42/0.5 from
+  RVDD. Making them faster alone broke the read of 0 at tt (entry 46): the master's pull-down
+  (nfet_01v8_lvt 0.42/0.35 in series) follows a zero's o2, which settles near SENSE.
+- Fix: c2 and ck pull-ups 0.84/0.5 and the master's pull-down stack 0.84/0.35 together. Read
+  slice: the read of 1 at 879 ns and of 0 at 719 at ss_cold (959 and 739 before), 552 and 360 at
+  sf_cold, 1073 and 873 at fs_cold; ck rises 16 ns after a zero's m1 has reached 20% of VDD at tt
+  (10 before), 86 at ss_cold, 105 sf_cold, 132 fs_cold.
+- Run: read slice with both registers preset opposite (development copy of benches/swing.sp)
+  at tt, ss_cold, sf_cold and fs_cold; the macro at ss_cold (development run): 960.3 ns for a
+  read of 1 and 797.2 for a read of 0, 0 errors, read_access met.
+
+## 50. The model's capture stage after the register's change
+- Symptom: model_agreement 19.0% at tt (model 104.2 ns, slice 128.7 ns), 7.2% before the read
+  buffer's changes of entries 46 to 49 (development runs of the model bench).
+- Cause: the model bench measures SENSE to Q on a register whose master settled long before
+  SENSE (its capture deck raises SENSE at 1.6 us). In a read the master follows a zero's o2,
+  which settles near SENSE; with the faster register clock the slave now waits for the master at
+  tt, which the capture deck does not see (about 25 ns).
+- Fix: open: the capture deck should raise SENSE with the bitlines and VGND still moving, as the
+  timing replica does. model/params_tt.txt was regenerated by the model bench at tt for the new
+  read buffer; the logic bench still finds no failure with it.
+- Run: `signoff sim -j 1 signoff/sram.toml model --corner tt` (development run).
