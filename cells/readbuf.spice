@@ -20,31 +20,32 @@ Co1 o1 VSS {cwire*1f}
 XMP2 o2 o1 RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMN2 o2 o1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
-* register clock, four stages after SENSE
+* register clock, six stages after SENSE
 * SENSE fires once the slowest bitline has swung about half of VDD; by then a zero's o2 has
-* flipped at every corner (read slice), and the four stages give the master time to settle. The
+* flipped at every corner (read slice), and the six stages give the master time to settle. The
 * drawn column's wiring loads them; no estimate is added.
-* c1 and ckb rest high and must be back before the next precharge ends: their pull-ups are
-* pfet_01v8_lvt at L 0.35 (1.27 uA/um at ss_cold, 653 nA/um at sf_cold) from VDD, on while they
-* rest, so their leakage never counts. c2 and ck rest low and pull up from RVDD through 0.84/0.5,
-* whose off-current the read energy pays between accesses. At tt a zero's m1 reaches 20% of VDD
-* 16 ns before ck rises (read slice), the thinnest margin of the corners.
+* c1, c3 and ckb rest high and must be back before the next precharge ends: their pull-ups are
+* pfet_01v8_lvt at L 1 (97 nA/um at ss_cold, 36 at sf_cold, against 11 and 6.9 for pfet_01v8 at
+* L 0.15) from VDD, on while they rest, so they leak nothing in standby.
 XCI1N c1 SENSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI1P c1 SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI1P c1 SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCI2N c2 c1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI2P c2 c1 RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XCI3N ckb c2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI3P ckb c2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI4N ck ckb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI4P ck ckb RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XCI2P c2 c1 RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI3N c3 c2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI3P c3 c2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI4N c4 c3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI4P c4 c3 RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI7N ckb c4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI7P ckb c4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI8N ck ckb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI8P ck ckb RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * master, transparent while ck is low; its input pull-up from RVDD
 XMA1 m1 ck ma VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.063 ad=0.1218 ps=0.3 pd=1.42
 XMA2 ma o2 RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.063 ps=1.42 pd=0.3
-* the pull-down follows a zero's o2, which settles near SENSE: 0.84 wide
-XMA3 m1 ckb mb VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 as=0.126 ad=0.2436 ps=0.3 pd=2.26
-XMA4 mb o2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.126 ps=2.26 pd=0.3
-* m2 must follow within a few stage delays of ck at sf_cold, where pfet_01v8 0.42/0.15
+XMA3 m1 ckb mb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.063 ad=0.1218 ps=0.3 pd=1.42
+XMA4 mb o2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.063 ps=1.42 pd=0.3
+* m2 and s2 must follow within a few stage delays of ck at sf_cold, where pfet_01v8 0.42/0.15
 * gives 2.9 nA and the master fed a stale m2 back when ck rose: pfet_01v8_lvt at L 1
 XMIN m2 m1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMIP m2 m1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -55,20 +56,25 @@ XMF3 m1 ck md VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.8 as=0.063 ad=0.1218 ps
 XMF4 md m2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.063 ps=1.42 pd=0.3
 
 * slave, transparent while ck is high; it holds Q through standby on its VDD feedback
-* Its two nodes are the outputs: QB follows o2, which is low for a one, and Q is QB inverted. The
-* level shifter's inputs then move one stage apart with the falling one first for a one, so its
-* mirror never fights a high INB there (inverters after the slave made Q rise before QB fell, and
-* the shifters took 1.5 pJ of the read's 3.5 at tt). The input stack lifts QB into the L 1 gate of
-* XSIP: 0.84/0.35 from RVDD (0.42/0.5 took 200 ns at sf_cold), off in standby.
-XSA1 QB ckb sa VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.126 ad=0.2436 ps=0.3 pd=2.26
-XSA2 sa m1 RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.126 ps=2.26 pd=0.3
-XSA3 QB ck sb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.063 ad=0.1218 ps=0.3 pd=1.42
+XSA1 s1 ckb sa VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.063 ad=0.1218 ps=0.3 pd=1.42
+XSA2 sa m1 RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.063 ps=1.42 pd=0.3
+XSA3 s1 ck sb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.063 ad=0.1218 ps=0.3 pd=1.42
 XSA4 sb m1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.063 ps=1.42 pd=0.3
-XSIN Q QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSIP Q QB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XSF1 QB ck sc VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.063 ad=0.1218 ps=0.3 pd=1.42
-XSF2 sc Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.063 ps=1.42 pd=0.3
-XSF3 QB ckb sd VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.8 as=0.063 ad=0.1218 ps=0.3 pd=1.42
-XSF4 sd Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.063 ps=1.42 pd=0.3
+XSIN s2 s1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSIP s2 s1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XSF1 s1 ck sc VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.063 ad=0.1218 ps=0.3 pd=1.42
+XSF2 sc s2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.063 ps=1.42 pd=0.3
+XSF3 s1 ckb sd VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.8 as=0.063 ad=0.1218 ps=0.3 pd=1.42
+XSF4 sd s2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.063 ps=1.42 pd=0.3
 
+* outputs: s1 follows o2, which is low for a one, so Q is s1 inverted and QB is s2 inverted
+* Q and QB drive the level shifter's inputs (about 1 fF each, and wire) and hold through standby,
+* so they pull up from VDD: pfet_01v8_lvt at L 1 gives 97 nA/um at ss_cold and 36 at sf_cold
+* (pfet_01v8 at L 0.15: 11 and 6.9) and leaks 2.1 nA/um at ff_hot. QB comes from s2, not from
+* Q, so it does not lag Q by a stage; the shifter flips a falling IN only once INB has risen, so
+* both rise through 1 um.
+XQ1N Q s1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XQ1P Q s1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XQ2N QB s2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XQ2P QB s2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends readbuf

@@ -22,8 +22,7 @@ XNCKP0 clkn CLK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.
 XNCKP1 clkn s1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 XICKN clki clkn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-* clki loads three enable stacks: 1.0/0.35 (0.42/0.5 took 70 ns at sf_cold, 7 now)
-XICKP clki clkn RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.0 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XICKP clki clkn RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * dummy wordline down
 * Schmitt stage: RWLD falling trips it where the long input pair XIRP1 against the feedback
@@ -101,12 +100,12 @@ XISB2N SENSE slb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.35 as=0.29 ad=0.2
 XISB2P SENSE slb RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * read wordline enable, ends at SENSE
-* prefd comes last, so it sits next to the output; the stack is 1.5 um wide (1 um took 44 ns
-* from prefd to wrn at ss_cold, 0.42 about 60 more)
-XNWRN0 wrn prefd nwr_0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XNWRN1 nwr_0 clki nwr_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XNWRN2 nwr_1 RE nwr_2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XNWRN3 nwr_2 slb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.35 as=0.435 ad=0.435 ps=3.58 pd=3.58
+* prefd comes last, so it sits next to the output; the stack is 1 um wide for about 60 ns
+* less from CLK to WLEN at ss_cold
+XNWRN0 wrn prefd nwr_0 VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNWRN1 nwr_0 clki nwr_1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNWRN2 nwr_1 RE nwr_2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XNWRN3 nwr_2 slb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XNWRP0 wrn clki VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XNWRP1 wrn prefd VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XNWRP2 wrn RE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -165,9 +165,9 @@ otherwise.
      - faster enable path (failures 29 and 47), a four-stage register clock with fast resting-high
        pull-ups, a wider slave input and master pull-down (failures 46 and 49), the slave's own
        nodes to the level shifter (failures 48)
-     - closed: 960.3 ns at ss_cold (read of 1; 797.2 for a read of 0) in a development run of the
-       macro with these cells, 1030.5 before the last step and 1216 in the clean-clone run of
-       ce2d03c; CLK to WLEN is still over the plan's 80 ns at ss_cold (signoff/pending)
+     - open: 1216 ns at ss_cold (clean-clone run of ce2d03c, whose read buffer and timing cells
+       are kept); the changes of failures 46 to 49 reached 960.3 ns but lost reads after a write at
+       sf_cold, the trim window at tt and the wake run, and were not kept (failures 51, 52)
    * - C4
      - write settle 819 ns at sf_cold (388 at ss_cold): the pfet_01v8 0.42/0.15 pull-up finishes
        the rising node at 2.9 nA
@@ -182,9 +182,9 @@ otherwise.
      - level shifter as a latch flipped by self-cut current mirrors, about 1 fF of input (failures
        20 to 23); its inputs taken from the slave's own nodes, so that for a one INB falls a stage
        before IN rises and no mirror fights the other side (failures 48)
-     - open: 2.20 pJ at tt (0.52 in the shifters) in a development run of the macro, 3.57 pJ
-       (1.85) in the clean-clone run of ce2d03c; VDD's 1.68 pJ, mostly the precharge after the
-       read, is not split by block yet (signoff/pending)
+     - open: 3.57 pJ (1.85 in the shifters) in the clean-clone run of ce2d03c; the slave-driven
+       shifter gave 2.20 pJ in a development run but went with the read buffer of failures 52;
+       VDD's share, mostly the precharge after the read, is not split by block yet
    * - C6
      - the MP10 fault moves the bitline levels by under 0.01% of VDD with a self-timed read
      - medium
@@ -208,9 +208,9 @@ otherwise.
      - the register clock's delay after SENSE is the master's only time to follow a zero's o2,
        which settles near SENSE: a clock 60 ns faster at ss_cold flipped Q back at tt
      - high
-     - the master's pull-down stack at 0.84/0.35 together with the faster clock (failures 46, 49)
-     - read slice: ck 16 ns after a zero's m1 reaches 20% of VDD at tt, 86 to 132 ns at the cold
-       corners (development runs); three of ten mismatch samples at fs_cold read a bit wrong on the
+     - none kept: the six-stage clock of ce2d03c stays; four stages left 10 ns at tt and lost the
+       trim window's low codes, a faster clock lost the reads after a write (failures 46, 51, 52)
+     - open (development runs and the clean-clone run of ccd3df0); three of ten mismatch samples at fs_cold read a bit wrong on the
        slice, one at 57% swing (signoff/pending, swing_mismatch)
    * - C10
      - at fs, 0.55 V, 70 C the timing block's NAND3s lose to the off-leakage of their lvt
@@ -222,5 +222,6 @@ otherwise.
      - the model's capture stage is measured with the master settled, so after the register's
        change the model runs 19% fast at tt
      - medium
-     - open: a capture deck whose SENSE rises with the bitlines still moving (failures 50)
-     - model bench at tt (development run); signoff/pending model_agreement
+     - a capture deck whose SENSE rises with the bitlines still moving is still owed (failures 50)
+     - 3.1 to 11.4% on the kept cells (development runs of the model bench); the capture deck
+       is still owed before the register changes again

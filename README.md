@@ -34,54 +34,88 @@ its extraction stands in the read path of every bench.
 ## Results
 
 The tables below are the sign-off run's own (spec/table.md of `signoff run` on each
-configuration), run by `bash .ci/run` (`make test`) on a clean clone of commit ce2d03c,
-2026-12-22, 86 minutes in all. Every block is simulated from its schematic except the column,
-which is drawn and simulated from its extraction in every bench that includes it; signoff's
-"on the schematic" in the status column says that some block of the bench is still a schematic.
+configuration), run by `bash .ci/run` (`make test`) on a clean clone of commit ccd3df0,
+2026-12-23, about 95 minutes in all with six runs at a time. Every block is simulated from its
+schematic except the column, which is drawn and simulated from its extraction in every bench that
+includes it; signoff's "on the schematic" says that some block of the bench is still a schematic.
+The model's figures come from the real-number model, the logic's from Icarus, the flow's from the
+routed controller.
 
-That run ended SIGNOFF FAIL for signoff/sram.toml, because read_access and read_energy missed
-and were not yet on the pending list; they are listed since, with their figures. After the run
-only signoff/pending, this README and the documents changed; no cell, bench or configuration. signoff/column.toml ended SIGNOFF OPEN (DRC in KLayout and Magic,
-LVS, extraction and the missing-contact fault pass; its one read row misses). What misses, and
-why, is in signoff/pending; the design failures met so far are in docs/failures.md.
+That run ended SIGNOFF FAIL for signoff/sram.toml. Its read buffers had a faster register clock,
+which read every word read after a write as 0x0000 at sf_cold (function, 16 bits), narrowed the
+trim window to 2 codes at tt and 1 at ff_hot, and gave 17 errors in the wake run at ss_cold, while
+read access at ss_cold was 960.3 ns (docs/failures.md entries 46 to 52). The model bench failed at
+ff_hot because a development run started beside it ran the machine out of memory and killed its
+slice deck; that is a fault of the run, not of the bench. After the run the read buffer and
+timing cells were returned to those of commit ce2d03c, whose clean-clone run (86 minutes) met
+function, trim_window and wake at every corner with read access 1216 ns at ss_cold and read
+energy 3.57 pJ at tt (both listed); that final state has not had a whole sign-off run of its own.
+Rows of the table below that depend on the read buffer or the timing block (function,
+read_access, read_energy, trim_window, wake, timing_overlap, lowv, bitline swing, standby, the
+model's) are therefore figures of ccd3df0's cells, not of the final ones; the flow, logic, write
+and hold rows do not depend on them.
+signoff/column.toml ended SIGNOFF OPEN (DRC in KLayout and Magic, LVS, extraction and the
+missing-contact fault pass; its one read row misses). What misses, and why, is in
+signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Calibration, then a checkerboard and its inverse on four words, read back without error (typical) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Read access, clock rise to the slowest data bit, with the extracted column | at most 1000 | 1216.4 | ns | ss_cold | 1216.4 | 1216.4 | missed on the schematic |
-| Read bitline high minus low at the sense instant, worst data on the other 63 cells | at least 40 | 47.78 | % of VDD | fs_cold | 47.78 | 98.741 | met on the schematic |
+| Read access, clock rise to the slowest data bit, with the extracted column | at most 1000 | 960.29 | ns | ss_cold | 960.29 | 960.29 | met on the schematic |
+| Read bitline high minus low at the sense instant, worst data on the other 63 cells | at least 40 | 47.668 | % of VDD | fs_cold | 47.668 | 99.056 | met on the schematic |
 | Hold static noise margin, mean minus three sigma under mismatch, at 0.55 V, tt, 70 C | at least 60 | 83.595 | mV | tt temp=70 vdd=0.55, 3sigma of 50 samples | 83.595 | 186.61 | met on the schematic |
 | Write without wordline boost, wordline rise to the slowest cell settled | at most 200 | 152.9 | ns | sf_cold | 8.404 | 152.9 | met on the schematic |
-| Standby current from VDD of the 256 cells, the replicas and the periphery, parked | at most 1 | 0.60165 | uA | ff_hot | 0.60165 | 0.60165 | met on the schematic |
+| Standby current from VDD of the 256 cells, the replicas and the periphery, parked | at most 1 | 0.56928 | uA | ff_hot | 0.56928 | 0.56928 | met on the schematic |
 | Calibration settles within 16 cycles | at most 16 | 15 | cycles | tt | 15 | 15 | met on the schematic |
 | Calibration flag clear at the end of the search | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| After calibration, a checkerboard and its inverse on four words read back without error | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Read energy per 16-bit word at 0.6 V, tt, 27 C: VDD, and the level shifters' share of VDDD | at most 2 | 3.5731 | pJ | tt | 3.5731 | 3.5731 | missed on the schematic |
+| After calibration, a checkerboard and its inverse on four words read back without error | at most 0 | 16 | bits | sf_cold | 0 | 16 | missed on the schematic |
+| Read energy per 16-bit word at 0.6 V, tt, 27 C: VDD, and the level shifters' share of VDDD | at most 2 | 2.346 | pJ | tt | 2.346 | 2.346 | missed on the schematic |
 | Real-number model against the transistors on read access | at most 15 |  | % |  |  |  | not measured |
-| Self-checking bench of the calibration logic around the model | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| The logic through the kit's stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Self-checking bench of the calibration logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus: outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| The logic through the kit's stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 991.7 | ns | tt | 991.7 | 991.7 | met |
+| Worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.253 | ns | tt | 0.253 | 0.253 | met |
 | A correct read at 0.45 V, typical | at most 0 | 0 | bits | tt vdd=0.45 | 0 | 0 | met on the schematic (stretch) |
-| Read access at 0.45 V, typical | at most 5000 | 1572.9 | ns | tt vdd=0.45 | 1572.9 | 1572.9 | met on the schematic (stretch) |
-| Both read-bitline levels at SENSE move at most 1% of VDD between all-0 and all-1 neighbours (design review R10) | at most 1 | 0.00027273 | % of VDD | sf_cold | 7.2727e-05 | 0.00027273 | met on the schematic |
-| Adjacent trim codes among 1 to 7 that read 0x0000 and 0xFFFF on every bit, all 16 read buffers carrying the word (R2) | at least 3 | 4 | codes | tt | 4 | 5 | met on the schematic |
-| No error after a write with SLEEP asked, standby, wake, a new search and the words read back (R5) | at most 0 | 0 | errors | ss_cold | 0 | 0 | met on the schematic |
+| Read access at 0.45 V, typical | at most 5000 | 1427.4 | ns | tt vdd=0.45 | 1427.4 | 1427.4 | met on the schematic (stretch) |
+| Both read-bitline levels at SENSE move at most 1% of VDD between all-0 and all-1 neighbours (design review R10) | at most 1 | 0.00029091 | % of VDD | sf_cold | 5.4545e-05 | 0.00029091 | met on the schematic |
+| Adjacent trim codes among 1 to 7 that read 0x0000 and 0xFFFF on every bit, all 16 read buffers carrying the word (R2) | at least 3 | 1 | codes | ff_hot | 1 | 4 | missed on the schematic |
+| No error after a write with SLEEP asked, standby, wake, a new search and the words read back (R5) | at most 0 | 17 | errors | ss_cold | 0 | 17 | missed on the schematic |
 | Time the precharge is on while a wordline or RWLD is above 10% of VDD (R1, R15) | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| Read bitline swing at SENSE on the read slice under mismatch, every sample of ten (fixed seeds) | at least 40 | 26.809 | % of VDD | fs_cold sample 8 | 26.809 | 51.189 | missed on the schematic |
-| Standby current from VDD plus the level shifters' VDDD current, parked (second review, standby case) | at most 1 | 0.60686 | uA | ff_hot | 0.60686 | 0.60686 | met on the schematic |
+| Read bitline swing at SENSE on the read slice under mismatch, every sample of ten (fixed seeds) | at least 40 | 27.581 | % of VDD | fs_cold sample 9 | 27.581 | 57.326 | missed on the schematic |
+| Standby current from VDD plus the level shifters' VDDD current, parked (second review, standby case) | at most 1 | 0.57453 | uA | ff_hot | 0.57453 | 0.57453 | met on the schematic |
+| The real-number model's trim window: adjacent codes among 1 to 7 that read 15 fixed-seed random words and their complements without error | at least 3 |  | codes |  |  |  | not measured |
+| The model with 128 cells on a bitline, its timing line grown with it: bitline swing at SENSE | at least 40 |  | % of VDD |  |  |  | not measured (stretch) |
+| The model with 128 cells on a bitline, its timing line grown with it: read access | at most 1000 | 1354.8 | ns | ss_cold | 1354.8 | 1354.8 | missed on the schematic (stretch) |
 
 The drawn column alone (signoff/column.toml, extracted):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| The drawn column alone: its far cell takes the extracted bitline and 48 off ports to half of VDD within the plan's 350 ns sense budget | at most 350 | 687.23 | ns | fs_cold | 12.09 | 687.23 | missed |
-| The drawn column's bitline precharged at the read's start | at least 98 | 99.997 | % of VDD | fs_cold | 99.997 | 100.78 | met |
+| The drawn column alone: its far cell takes the extracted bitline and 48 off ports to half of VDD within the plan's 350 ns sense budget | at most 350 | 691.04 | ns | fs_cold | 12.137 | 691.04 | missed |
+| The drawn column's bitline precharged at the read's start | at least 98 | 100.32 | % of VDD | fs_cold | 100.32 | 101.07 | met |
 
-The controller through the kit's stock OpenROAD flow (bench flow, flow/run.sh; a development run
-of `signoff sim signoff/sram.toml flow --corner tt` on 2026-12-23, not yet a clean-clone sign-off
-run, so the rows above still read "not measured"): the detailed router leaves no violation, and
+Time of each bench in that run, summed over its runs (one thread each, so CPU minutes; the
+machine also ran development work, about 15% slower than alone):
+
+| bench | runs | minutes |
+|---|---|---|
+| macro | 5 | 219.5 |
+| window | 5 | 78.9 |
+| wake | 2 | 66.0 |
+| timing | 5 | 44.2 |
+| lowv | 1 | 41.6 |
+| swing | 15 | 14.1 |
+| write | 5 | 9.2 |
+| standby | 1 | 6.2 |
+| model | 5 | 3.2 |
+| flow | 1 | 2.5 |
+| snm | 50 | 1.1 |
+| colread | 5 | 0.2 |
+| logic | 1 | under 0.1 |
+
+The controller through the kit's stock OpenROAD flow (bench flow, flow/run.sh; the same figures
+in the clean-clone run of ccd3df0 and in a development run): the detailed router leaves no violation, and
 the routed design, with its extracted wiring, a 4 us clock and a 5% derate, keeps 991.7 ns of
 setup slack (q_core to the trim register at ss_100C_1v60) and 0.253 ns of hold slack (a
 register's own feedback at ff_n40C_1v95). It holds 439 logic cells (56 flip-flops, and 82
