@@ -1,7 +1,7 @@
 # Controller RTL, its d_cosim tops and their tests (included by the top Makefile)
 
 RTL_BUILD    := build/rtl
-RTL_IVERILOG := iverilog -g2012 -Wall
+RTL_IVERILOG := iverilog -g2012 -Wall -I tests/rtl
 RTL_CTRL     := rtl/sram_ctrl.sv
 RTL_COSIM    := rtl/sram_ctrl_cosim.sv $(RTL_CTRL)
 RTL_DRV      := benches/drv/drv_cosim.sv

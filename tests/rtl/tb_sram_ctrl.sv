@@ -3,7 +3,7 @@
 
 module tb_sram_ctrl;
 
-  localparam real PERIOD = 40.0;
+  localparam real period = 40.0;
   localparam logic [15:0] PAT_A = 16'hAAAA;
   localparam logic [15:0] PAT_5 = 16'h5555;
 
@@ -21,7 +21,7 @@ module tb_sram_ctrl;
   core_model core (.clk, .sleep(core_sleep), .we(core_we), .re(core_re), .a(core_a), .d(core_d),
                    .trim(core_trim), .q(q_core));
 
-  always #(PERIOD / 2.0) clk = ~clk;
+  always #(period / 2.0) clk = ~clk;
 
   // Checks
   int passed = 0, failed = 0;
@@ -93,35 +93,7 @@ module tb_sram_ctrl;
     end
   end
 
-  // User side: requests change a quarter period after CLK rise, outputs are read after the fall
-  task automatic at_slot();
-    @(posedge clk);
-    #(PERIOD / 4.0);
-  endtask
-
-  task automatic after_fall();
-    @(negedge clk);
-    #1;
-  endtask
-
-  task automatic request_now(input bit w, input bit r, input logic [3:0] addr = '0,
-                             input logic [15:0] data = '0);
-    we = w;
-    re = r;
-    a  = addr;
-    d  = data;
-    after_fall();
-  endtask
-
-  task automatic request(input bit w, input bit r, input logic [3:0] addr = '0,
-                         input logic [15:0] data = '0);
-    at_slot();
-    request_now(w, r, addr, data);
-  endtask
-
-  task automatic idle(input int cycles = 1);
-    repeat (cycles) request(0, 0);
-  endtask
+  `include "user_port.svh"
 
   task automatic do_reset();
     rst_n = 1'b0;
@@ -446,7 +418,7 @@ module tb_sram_ctrl;
 
   // A hang fails
   initial begin
-    #(PERIOD * 200000);
+    #(period * 200000);
     $display("timeout");
     $display("%0d passed, %0d failed", passed, failed + 1);
     $finish_and_return(1);
