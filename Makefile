@@ -14,7 +14,7 @@ SIGNOFF_JOBS ?= 6
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps generated layout macro test test-py signoff-run pending crossings macro-mismatch flow \
+.PHONY: all deps generated layout macro test test-py signoff-run pending crossings macro-mismatch window-mismatch flow \
         flow-plot datasheet-plots clean
 
 all: macro
@@ -56,10 +56,15 @@ signoff-run: rtl layout
 crossings: rtl layout
 	$(PYTHON) tools/crossings.py -j 3
 
-# the whole macro under mismatch, five seeds at tt and at ss_cold (about 2 hours of CPU; not part
-# of CI): docs/macro_mismatch.md
+# the whole macro under mismatch, five seeds and the nominal devices at tt and at ss_cold, six
+# runs at a time (about 7 hours of CPU, 80 minutes; not part of CI): docs/macro_mismatch.md
 macro-mismatch: rtl layout
-	$(PYTHON) tools/macro_mismatch.py -j 5
+	$(PYTHON) tools/macro_mismatch.py --bench macro -j 6
+
+# the whole core's trim window under mismatch, five seeds and the nominal devices at tt and at
+# fs_cold (about 3 hours of CPU, 40 minutes; not part of CI): docs/window_mismatch.md
+window-mismatch: rtl layout
+	$(PYTHON) tools/macro_mismatch.py --bench window -j 6 --corners tt,fs_cold
 
 # the controller through the stock OpenROAD flow on two cores, by hand (build/flow, about
 # 2 minutes); CI runs the same script as the bench flow

@@ -42,6 +42,9 @@ CBUF = ([f"core_a{i}" for i in range(4)] + ["core_we", "core_re"] + [f"core_d{i}
 WAVES = (["p_clk", "p_rst_n", "vmark", "s_cal_done", "s_cal_flag", "s_err"]
          + [f"k_core_trim{i}" for i in range(3)] + [f"vcal_lo{i}" for i in range(3)]
          + [f"vcal_hi{i}" for i in range(3)] + ["k_core_sleep"] + [f"uq{i}" for i in range(N)])
+# the macro deck also writes the read's stages and the bitlines' restore (benches/macro_post.py
+# --stages): the core's WLENR, SENSE and VGND, and its 16 read bitlines
+STAGE_WAVES = ["xcore.wlenr", "xcore.sense", "xcore.vgnd"] + [f"xcore.rbl{i}" for i in range(N)]
 
 
 def vec(head, names, tail, per=12):
@@ -110,8 +113,9 @@ def deck(name):
     L += vec("aadc ", ["p_" + x for x in UBUF] + [f"uq{i}" for i in range(N)]
              + ["s_cal_done", "s_err", "s_cal_flag"], "")
     L += vec("+ ", CIN, " fromdd")
+    waves = WAVES + (STAGE_WAVES if name == "macro" else [])
     L += ["", ".control"]
-    L += cont("save", WAVES + ["vvdd#branch", "vvddq#branch"])
+    L += cont("save", waves + ["vvdd#branch", "vvddq#branch"])
     L += ["* 10 ns print step; steps of up to 50 ns where nothing moves (the default limit is the",
           "* print step, which made runs six times longer). On the swing slice at tt, 50 ns against",
           "* 2 ns steps moved SENSE by 2.5 ns in 72 and the swing by 4 points in 61.",
@@ -129,7 +133,7 @@ def deck(name):
               "let read_energy_pj = e_vdd_pj + e_lvlup_pj",
               "print e_vdd_pj e_lvlup_pj read_energy_pj"]
     L += ["set wr_singlescale", "set wr_vecnames"]
-    L += cont("wrdata macro_waves.txt", WAVES)
+    L += cont("wrdata macro_waves.txt", waves)
     L += [".endc", ".end"]
     return "\n".join(L) + "\n"
 

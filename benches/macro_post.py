@@ -20,6 +20,16 @@ Prints "name = number" for:
   refused_missed    refused-expected requests without ERR high at their CLK rise
   wake_errors       (with --wake) errors + refused_missed + a missing second calibration + its flag
 
+With --stages (the macro deck, which also writes the core's WLENR, SENSE, VGND and the 16 read
+bitlines), for the marked read (MARK high from its CLK rise to the next; the 0xFFFF read after
+0x0000) it prints the stages of the plan's read budget (architecture, Budgets) and the restore
+that design review R9 asks:
+  clk_wlen_ns       CLK rise (50% of VDDD) to WLENR rising through 50% of VDD
+  wlen_sense_ns     WLENR to SENSE rising through 50% of VDD (the wordline and the bitline)
+  sense_q_ns        SENSE to the last 50%-of-VDDD crossing of the slowest user Q bit
+  restore_pct       the lowest of the 16 read bitlines and VGND at the next CLK rise, % of VDD
+A stage whose edge is missing is not printed (its row then has no value and fails).
+
 It exits non-zero, printing nothing more, when an input is missing or garbled, or when the driver
 gave up or never ended. When no read moved a Q bit, access is not printed (so its row has no
 value and fails) and the other figures are.
@@ -253,12 +263,61 @@ NEEDED = (["p_clk", "p_rst_n", "s_cal_done", "s_cal_flag", "s_err"]
           + [f"vcal_hi{b}" for b in range(3)] + [f"uq{i}" for i in range(16)])
 
 
+STAGE_NODES = (["vmark", "xcore.wlenr", "xcore.sense", "xcore.vgnd"]
+               + [f"xcore.rbl{i}" for i in range(16)])
+
+
+def stages(t, w, vdd, vddd, period, nbits=16):
+    """Stage delays of the marked read and the bitlines' restore after it (see the notes)."""
+    half, halfd = vdd / 2, vddd / 2
+    marks = crossings(t, w["vmark"], halfd, t[0], t[-1])
+    on = next((x for x, s in marks if s > 0), None)
+    if on is None:
+        raise PostError("no marked read: MARK never rose")
+    off = next((x for x, s in marks if s < 0 and x > on), None)
+    if off is None:
+        raise PostError("MARK never fell after the marked read")
+    clk_rise = [x for x, _ in crossings(t, w["p_clk"], halfd, t[0], t[-1], 1)]
+    clk_fall = [x for x, _ in crossings(t, w["p_clk"], halfd, t[0], t[-1], -1)]
+    tol = period / 8
+    tr = nearest(clk_rise, on, tol)
+    tn = nearest(clk_rise, off, tol)
+    if tr is None or tn is None:
+        raise PostError("no CLK rise at the marked read's ends")
+    tf = next((x for x in clk_fall if x > tr), None)
+    if tf is None:
+        raise PostError("no CLK fall after the marked read")
+    fig = {}
+    wlen = crossings(t, w["xcore.wlenr"], half, tr, tf, 1)
+    sense = crossings(t, w["xcore.sense"], half, tr, tf, 1)
+    last_q = []
+    for i in range(nbits):
+        cr = crossings(t, w[f"uq{i}"], halfd, tr, tf)
+        if cr:
+            last_q.append(cr[-1][0])
+    if wlen:
+        fig["clk_wlen_ns"] = (wlen[0][0] - tr) * 1e9
+    if wlen and sense:
+        fig["wlen_sense_ns"] = (sense[0][0] - wlen[0][0]) * 1e9
+    if sense and last_q:
+        fig["sense_q_ns"] = (max(last_q) - sense[0][0]) * 1e9
+    for name in ("clk_wlen_ns", "wlen_sense_ns", "sense_q_ns"):
+        if name not in fig:
+            print(f"macro_post: the marked read has no edge for {name}", file=sys.stderr)
+    levels = [value_at(t, w[f"xcore.rbl{i}"], tn) for i in range(16)]
+    levels.append(value_at(t, w["xcore.vgnd"], tn))
+    fig["restore_pct"] = 100.0 * min(levels) / vdd
+    return fig
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     ap.add_argument("--vddd", type=float, default=None)
     ap.add_argument("--period-ns", type=float, default=4000.0)
     ap.add_argument("--wake", action="store_true")
+    ap.add_argument("--stages", action="store_true")
+    ap.add_argument("--vdd", type=float, default=None)
     args = ap.parse_args(argv)
     try:
         if not args.dir:
@@ -269,9 +328,18 @@ def main(argv=None):
             if env is None:
                 raise PostError("no VDDD level: set SIGNOFF_VDDD or give --vddd")
             vddd = float(env)
+        vdd = args.vdd
+        if args.stages and vdd is None:
+            env = os.environ.get("SIGNOFF_VDD")
+            if env is None:
+                raise PostError("no VDD level: set SIGNOFF_VDD or give --vdd")
+            vdd = float(env)
         ops = read_ops(os.path.join(args.dir, "ops.txt"))
-        t, w = read_waves(os.path.join(args.dir, "macro_waves.txt"), NEEDED)
+        needed = NEEDED + (STAGE_NODES if args.stages else [])
+        t, w = read_waves(os.path.join(args.dir, "macro_waves.txt"), needed)
         fig = analyse(ops, t, w, vddd, args.period_ns * 1e-9, wake=args.wake)
+        if args.stages:
+            fig.update(stages(t, w, vdd, vddd, args.period_ns * 1e-9))
     except PostError as e:
         print(f"macro_post: {e}", file=sys.stderr)
         return 1

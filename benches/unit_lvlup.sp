@@ -2,11 +2,17 @@ unit_lvlup: level shifter delay, energy per flip and static supply current
 .include $ROOT/cells/lvlup.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* the read buffer's output stage (cells/readbuf.spice): Q is s1 inverted, QB is Q inverted
-.subckt rbout A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-.ends rbout
+* the read buffer's slave in its transparent phase (cells/readbuf.spice): QB (INB here) is its
+* node, a clocked inverter of the master's m1 with ck high, and Q (IN) is QB inverted; the
+* feedback inverter is off in this phase and left out
+.subckt rbslave M1 INB IN VDD VSS
+XSA1 INB VSS sa VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.063 ad=0.1218 ps=0.3 pd=1.42
+XSA2 sa M1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.063 ps=1.42 pd=0.3
+XSA3 INB VDD sb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.063 ad=0.1218 ps=0.3 pd=1.42
+XSA4 sb M1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.063 ps=1.42 pd=0.3
+XSIN IN INB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSIP IN INB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+.ends rbslave
 
 .csparam vddc={vdd}
 .csparam vdddc={vddd}
@@ -15,10 +21,10 @@ VVDD vdd 0 {vdd}
 VVDDQ vdddq 0 {vddd}
 VVDDD vddd 0 {vddd}
 
-* s1 falls at 1 us (IN rises) and rises at 4 us (IN falls), 10 ns edges
-VS s1 0 PWL(0 {vdd} 1u {vdd} 1.01u 0 4u 0 4.01u {vdd})
-XQ1 s1 in vdd 0 rbout
-XQ2 in inb vdd 0 rbout
+* m1 rises at 1 us (INB falls, then IN rises) and falls at 4 us (INB rises, then IN falls),
+* 10 ns edges
+VS m1 0 PWL(0 0 1u 0 1.01u {vdd} 4u {vdd} 4.01u 0)
+XSL m1 inb in vdd 0 rbslave
 * Q and QB wiring from the read buffer, about 20 um each
 Cin in 0 {cwire*0.2f*20}
 Cinb inb 0 {cwire*0.2f*20}
@@ -58,7 +64,7 @@ let vdd_na_hi = -i_vdd_hi*1e9
 let vdd_na_lo = -i_vdd_lo*1e9
 let out_hi_pct = v_out_hi/vdddc*100
 let out_lo_pct = v_out_lo/vdddc*100
-* energy a flip in fJ: the shifter's VDDD, and VDD (the read buffer's output stage and the
+* energy a flip in fJ: the shifter's VDDD, and VDD (the read buffer's slave and the
 * shifter's input gates)
 let e_rise_fj = -q_vddd_r*vdddc*1e15
 let e_fall_fj = -q_vddd_f*vdddc*1e15

@@ -25,18 +25,21 @@ XMN2 o2 o1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.8 as=0.1218 ad=0.1218 
 * flipped at every corner (read slice), and the six stages give the master time to settle. The
 * drawn column's wiring loads them; no estimate is added.
 * c1, c3 and ckb rest high and must be back before the next precharge ends: their pull-ups are
-* pfet_01v8_lvt at L 1 (97 nA/um at ss_cold, 36 at sf_cold, against 11 and 6.9 for pfet_01v8 at
-* L 0.15) from VDD, on while they rest, so they leak nothing in standby.
+* pfet_01v8_lvt from VDD, on while they rest, so they leak nothing in standby. At 0.84/0.5 the
+* register clock is back low 519 ns after the precharge starts at ss_cold and 388 at sf_cold, a
+* margin of 3.7 and 5.0 on the 1.94 us precharge phase (0.42/1: 1256 and 1937 ns, 1.5 and 1.0;
+* read slice). The gate area is that of 0.42/1, so SENSE, c2 and c4 carry the same load and
+* the clock's rise after SENSE is unchanged (26.4 ns at tt, 26.2 before, 2 ns steps).
 XCI1N c1 SENSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI1P c1 SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI1P c1 SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XCI2N c2 c1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCI2P c2 c1 RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCI3N c3 c2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI3P c3 c2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI3P c3 c2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XCI4N c4 c3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCI4P c4 c3 RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCI7N ckb c4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XCI7P ckb c4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XCI7P ckb c4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XCI8N ck ckb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCI8P ck ckb RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -45,7 +48,7 @@ XMA1 m1 ck ma VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.063 ad=0.1218 ps
 XMA2 ma o2 RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.063 ps=1.42 pd=0.3
 XMA3 m1 ckb mb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.063 ad=0.1218 ps=0.3 pd=1.42
 XMA4 mb o2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.063 ps=1.42 pd=0.3
-* m2 and s2 must follow within a few stage delays of ck at sf_cold, where pfet_01v8 0.42/0.15
+* m2 and Q must follow within a few stage delays of ck at sf_cold, where pfet_01v8 0.42/0.15
 * gives 2.9 nA and the master fed a stale m2 back when ck rose: pfet_01v8_lvt at L 1
 XMIN m2 m1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XMIP m2 m1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -55,26 +58,22 @@ XMF2 mc m2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.063 ps=1
 XMF3 m1 ck md VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.8 as=0.063 ad=0.1218 ps=0.3 pd=1.42
 XMF4 md m2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.063 ps=1.42 pd=0.3
 
-* slave, transparent while ck is high; it holds Q through standby on its VDD feedback
-XSA1 s1 ckb sa VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.063 ad=0.1218 ps=0.3 pd=1.42
+* slave, transparent while ck is high; it holds Q through standby on its VDD feedback.
+* Its own nodes are the outputs: QB is its input node and Q its inverter, so for a one QB falls
+* a stage before Q rises, and for a zero QB rises a stage before Q falls, the order the level
+* shifter flips in. Separate output inverters let Q rise 12 ns before QB fell on a read of
+* ones, and each shifter's mirror fought its other side meanwhile (read slice at tt: 62 fJ for
+* a flip each way against 142, and a read of 0 at 123 ns against 143). Each node carries one
+* shifter gate (about 1 fF) and its wire.
+XSA1 QB ckb sa VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.063 ad=0.1218 ps=0.3 pd=1.42
 XSA2 sa m1 RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.063 ps=1.42 pd=0.3
-XSA3 s1 ck sb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.063 ad=0.1218 ps=0.3 pd=1.42
+XSA3 QB ck sb VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.063 ad=0.1218 ps=0.3 pd=1.42
 XSA4 sb m1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.063 ps=1.42 pd=0.3
-XSIN s2 s1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XSIP s2 s1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XSF1 s1 ck sc VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.063 ad=0.1218 ps=0.3 pd=1.42
-XSF2 sc s2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.063 ps=1.42 pd=0.3
-XSF3 s1 ckb sd VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.8 as=0.063 ad=0.1218 ps=0.3 pd=1.42
-XSF4 sd s2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.063 ps=1.42 pd=0.3
+XSIN Q QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XSIP Q QB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XSF1 QB ck sc VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.063 ad=0.1218 ps=0.3 pd=1.42
+XSF2 sc Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.063 ps=1.42 pd=0.3
+XSF3 QB ckb sd VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.8 as=0.063 ad=0.1218 ps=0.3 pd=1.42
+XSF4 sd Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.063 ps=1.42 pd=0.3
 
-* outputs: s1 follows o2, which is low for a one, so Q is s1 inverted and QB is s2 inverted
-* Q and QB drive the level shifter's inputs (about 1 fF each, and wire) and hold through standby,
-* so they pull up from VDD: pfet_01v8_lvt at L 1 gives 97 nA/um at ss_cold and 36 at sf_cold
-* (pfet_01v8 at L 0.15: 11 and 6.9) and leaks 2.1 nA/um at ff_hot. QB comes from s2, not from
-* Q, so it does not lag Q by a stage; the shifter flips a falling IN only once INB has risen, so
-* both rise through 1 um.
-XQ1N Q s1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XQ1P Q s1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XQ2N QB s2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XQ2P QB s2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends readbuf

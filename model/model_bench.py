@@ -349,8 +349,8 @@ XQB qb 0 0 vddd vddd uqb sky130_fd_sc_hd__buf_2
 Cwpre pre_n 0 {cwire*0.2f*300}
 Cwsense sense 0 {cwire*0.2f*100}
 * each register holding the opposite of what it reads
-.ic v(xca.xrb_s1)={vdd} v(xca.xrb_s2)=0 v(cqa)=0 v(cqab)={vdd}
-.ic v(xcb.xrb_s1)=0 v(xcb.xrb_s2)={vdd} v(cqb)={vdd} v(cqbb)=0
+.ic v(cqa)=0 v(cqab)={vdd}
+.ic v(cqb)={vdd} v(cqbb)=0
 """.replace("ROWS", " ".join(["0"] * 32))
 
 CAPTURE_MEASURES = ["t_sense", "t_cqa", "t_cqb", "t_qa", "t_qb"]
@@ -379,8 +379,9 @@ def slice_deck(header, netlist):
     stim = "\n".join(line for line in stim.splitlines()
                      if not re.match(r"^(XN1|XQA1|XQB1|XNB1P|XNB1N) ", line)) + "\n"
     ics = [line for line in slice_gen.ic_lines().splitlines() if "xn1." not in line]
-    ics += [".ic v(xn0.xca.xrb_s1)={vdd} v(xn0.xca.xrb_s2)=0 v(xn0.cqa)=0 v(xn0.cqab)={vdd}",
-            ".ic v(xn0.xcb.xrb_s1)=0 v(xn0.xcb.xrb_s2)={vdd} v(xn0.cqb)={vdd} v(xn0.cqbb)=0"]
+    # the register's slave nodes are Q and QB themselves
+    ics += [".ic v(xn0.cqa)=0 v(xn0.cqab)={vdd}",
+            ".ic v(xn0.cqb)={vdd} v(xn0.cqbb)=0"]
     d = [preamble("slice: the read slice on transistors, CLK rise to Q", header, netlist,
                   kit=True, supply=False), slice_gen.SLICE, stim, "\n".join(ics)]
     d += [".control", "set num_threads=1", "save p_clk qa0 qb0 xn0.sense",

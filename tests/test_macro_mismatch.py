@@ -32,3 +32,27 @@ def test_sample_without_post_output_has_no_figures(tmp_path):
     (good / "post.log").write_text("cal_code = 4\ncal_flag = 0\n")
     rows = macro_mismatch.sample_rows(str(tmp_path))
     assert rows == [("tt_1", {"cal_code": 4.0, "cal_flag": 0.0}), ("tt_2", {})]
+
+
+def test_nominal_first_then_samples_in_number_order(tmp_path):
+    for name in ("tt_sample_10", "tt_sample_2", "tt", "tt_sample_1"):
+        d = tmp_path / "spec" / "window" / name
+        d.mkdir(parents=True)
+        (d / "post.log").write_text("window_codes = 3\n")
+    rows = macro_mismatch.sample_rows(str(tmp_path), "window")
+    assert [r[0] for r in rows] == ["tt", "tt_sample_1", "tt_sample_2", "tt_sample_10"]
+
+
+def test_table_counts_a_sample_missing_a_required_figure():
+    req, opt = ["window_codes", "ones_fail_codes"], ["window_lo"]
+    rows = [("tt", {"window_codes": 4, "ones_fail_codes": 2, "window_lo": 3}),
+            ("tt_sample_1", {"window_codes": 0, "ones_fail_codes": 5}),
+            ("tt_sample_2", {"window_codes": 3})]
+    lines, bad = macro_mismatch.table(rows, req, opt)
+    assert bad == 1
+    assert "tt (nominal, no mismatch)" in lines[2]
+    # an optional figure left out is a dash, a required one is named missing
+    assert lines[3].endswith("| 0 | 5 | - |")
+    assert "no figure" in lines[4]
+    lines, bad = macro_mismatch.table([], req, opt)
+    assert bad == 1 and "no run folder" in lines[2]

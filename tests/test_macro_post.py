@@ -184,3 +184,109 @@ def test_edges_during_a_search_after_wake_are_not_extra(tmp_path, capsys):
     make_case(tmp_path, [(0, 0x0001, 5)], q)
     rc, f = run(tmp_path, capsys)
     assert rc == 0 and f["q_extra_edges"] == 1
+
+
+# ---- --stages: the marked read's stages and the restore after it ----------------------------
+
+VDD = 0.6
+
+
+def add_stages(tmp_path, mark_cycle, t_wlen, t_sense, rbl_at_next, vgnd_at_next,
+               wlen_falls=False, mark=True):
+    """Adds the --stages columns to the case's waveforms. MARK is high from CLK rise of
+    mark_cycle to the next; WLENR rises t_wlen after that rise (or, with wlen_falls, starts high
+    and falls there) and falls again 20 ns after SENSE, which rises t_sense after the rise; every
+    read bitline and VGND sit at VDD except across the next CLK rise, where they hold the levels
+    given."""
+    path = tmp_path / "macro_waves.txt"
+    lines = open(path).read().splitlines()
+    header = lines[0].split()
+    out = [" ".join(header + macro_post.STAGE_NODES)]
+    t0 = mark_cycle * T
+    t_next = (mark_cycle + 1) * T
+    for line in lines[1:]:
+        x = float(line.split()[0])
+        vm = ramp(x, t0, 0.0, VDDD) if x < t_next else ramp(x, t_next, VDDD, 0.0)
+        if not mark:
+            vm = 0.0
+        if wlen_falls:
+            wl = ramp(x, t0 + t_wlen, VDD, 0.0)
+        else:
+            wl = ramp(x, t0 + t_wlen, 0.0, VDD) if x < t0 + t_sense + 20e-9 else \
+                ramp(x, t0 + t_sense + 20e-9, VDD, 0.0)
+        se = ramp(x, t0 + t_sense, 0.0, VDD) if x < t0 + T / 2 else ramp(x, t0 + T / 2, VDD, 0.0)
+        near = abs(x - t_next) < 200e-9
+        rbl = [lv if near else VDD for lv in rbl_at_next]
+        vg = vgnd_at_next if near else VDD
+        vals = [vm, wl, se, vg] + rbl
+        out.append(line + " " + " ".join(f"{v:.4f}" for v in vals))
+    with open(path, "w") as f:
+        f.write("\n".join(out) + "\n")
+
+
+def stage_case(tmp_path, **kw):
+    # the marked read of 0xFFFF at cycle 5: bit 0 rises at 900 ns, bit 1 at 700 ns
+    q = {0: [(5 * T + 900e-9, VDDD)], 1: [(5 * T + 700e-9, VDDD)]}
+    make_case(tmp_path, [(0, 0x0003, 5)], q)
+    add_stages(tmp_path, 5, **kw)
+
+
+def run_stages(tmp_path, capsys):
+    return run(tmp_path, capsys, "--stages", "--vdd", str(VDD))
+
+
+def test_stages_known_answer(tmp_path, capsys):
+    stage_case(tmp_path, t_wlen=100e-9, t_sense=600e-9, rbl_at_next=[VDD] * 16,
+               vgnd_at_next=0.57)
+    rc, f = run_stages(tmp_path, capsys)
+    assert rc == 0
+    # every edge is a 4 ns ramp crossing 50% halfway, as the clock's
+    assert f["clk_wlen_ns"] == pytest.approx(100, abs=1)
+    assert f["wlen_sense_ns"] == pytest.approx(500, abs=1)
+    assert f["sense_q_ns"] == pytest.approx(300, abs=1)
+    assert f["restore_pct"] == pytest.approx(95, abs=0.2)
+
+
+def test_stages_falling_wlen_is_no_rise(tmp_path, capsys):
+    stage_case(tmp_path, t_wlen=100e-9, t_sense=600e-9, rbl_at_next=[VDD] * 16,
+               vgnd_at_next=VDD, wlen_falls=True)
+    rc, f = run_stages(tmp_path, capsys)
+    assert rc == 0
+    assert "clk_wlen_ns" not in f and "wlen_sense_ns" not in f
+    assert f["sense_q_ns"] == pytest.approx(300, abs=1)
+
+
+def test_restore_takes_the_lowest_in_either_order(tmp_path, capsys):
+    for low_at in (0, 15):
+        levels = [VDD] * 16
+        levels[low_at] = 0.45
+        stage_case(tmp_path, t_wlen=100e-9, t_sense=600e-9, rbl_at_next=levels,
+                   vgnd_at_next=0.5)
+        rc, f = run_stages(tmp_path, capsys)
+        assert rc == 0 and f["restore_pct"] == pytest.approx(75, abs=0.2)
+    # VGND lowest of all
+    stage_case(tmp_path, t_wlen=100e-9, t_sense=600e-9, rbl_at_next=[0.58] * 16,
+               vgnd_at_next=0.3)
+    rc, f = run_stages(tmp_path, capsys)
+    assert rc == 0 and f["restore_pct"] == pytest.approx(50, abs=0.2)
+
+
+def test_stages_missing_or_garbled_input_fails(tmp_path, capsys):
+    # no marked read
+    stage_case(tmp_path, t_wlen=100e-9, t_sense=600e-9, rbl_at_next=[VDD] * 16,
+               vgnd_at_next=VDD, mark=False)
+    assert macro_post.main(["--dir", str(tmp_path), "--vddd", str(VDDD), "--stages",
+                            "--vdd", str(VDD)]) == 1
+    # the waveforms lack the stage columns
+    make_case(tmp_path, [(0, 0x0003, 5)], {0: [(5 * T + 900e-9, VDDD)]})
+    assert macro_post.main(["--dir", str(tmp_path), "--vddd", str(VDDD), "--stages",
+                            "--vdd", str(VDD)]) == 1
+    # no VDD level given
+    stage_case(tmp_path, t_wlen=100e-9, t_sense=600e-9, rbl_at_next=[VDD] * 16,
+               vgnd_at_next=VDD)
+    env = os.environ.pop("SIGNOFF_VDD", None)
+    try:
+        assert macro_post.main(["--dir", str(tmp_path), "--vddd", str(VDDD), "--stages"]) == 1
+    finally:
+        if env is not None:
+            os.environ["SIGNOFF_VDD"] = env

@@ -182,7 +182,7 @@ def test_params_from_fails_without_a_trip():
 def test_slice_deck_is_one_copy_with_opposite_registers():
     deck = mb.slice_deck("h.spice", "n.spice")
     assert "XN0 " in deck and "XN1 " not in deck and "xn1." not in deck
-    assert "v(xn0.xca.xrb_s1)={vdd}" in deck and "v(xn0.xcb.xrb_s1)=0" in deck
+    assert "v(xn0.cqab)={vdd}" in deck and "v(xn0.cqbb)=0" in deck
     assert "when v(qa0)=$&halfd rise=1" in deck and "when v(qb0)=$&halfd fall=1" in deck
 
 

@@ -472,6 +472,17 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
 - Fix: open. Every NAND of the timing block whose lvt pull-ups are wider than its stack's NMOS
   needs the NMOS stack wider or the pull-ups longer; listed in signoff/pending
   (crossing_fs_hot).
+- Analysis since: one device each at fs, 0.55 V, 70 C (a development deck, W 1 um):
+  nfet_01v8_lvt L 0.35 conducts 693 nA on; pfet_01v8_lvt with its gate at its source leaks
+  541 nA at L 0.35, 126 nA at L 0.5 and 8 nA at L 1; pfet_01v8 leaks 1.4 pA at L 0.35 and
+  8.8 nA at L 0.15. So at this crossing an off lvt pull-up of L 0.35 is nearly as strong as an
+  on lvt pull-down of the same width. The precharge request's NAND3 alone (the same deck)
+  settles at 0.536 V with its stack at 0.42 um, 0.493 V at 1.0 um and 0.254 V at 2.0 um: a
+  wider stack alone does not mend it. The same count fails the sense latch (one 1.0/0.35
+  pull-up against two 0.42 in series), PREF's second inverter (1.0/0.35 against 0.42) and
+  the read enable's NAND4. The mend is a pass over the whole timing block: pull-ups that only
+  restore a resting level (rwldn, s1, RE, WE inputs) in pfet_01v8, and the timed ones at
+  L 0.5 to 1 with the delay they add taken at sf_cold.
 - Run: read slice with the timing block's nodes saved, fs, 0.55 V, 70 C (development
   configuration with the crossing as a corner), before and after the tdd change.
 
@@ -614,3 +625,38 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   return.
 - Run: window bench at tt and ff_hot with entry 51's cells (development runs); clean-clone run of
   ccd3df0.
+
+## 53. The register clock's return, attempt 2: pull-ups of the same gate area at L 0.5
+- Symptom: the read buffers' register clock came back below 10% of VDD with a margin of 1.19 on
+  the precharge phase at ss_cold and 40 ns after the next precharge ended at sf_cold (timing
+  bench, clean-clone run of ce2d03c), against the 2 asked.
+- Cause: on a read slice with two reads (a development copy of benches/swing.sp, 20 ns steps),
+  the return took 1256 ns at ss_cold and 1937 ns at sf_cold from the start of the precharge:
+  214 ns for SENSE to fall at sf_cold, then 233 ns for c1, 381 for c3 and 691 for ckb to rise
+  through their pfet_01v8_lvt 0.42/1 pull-ups into the drawn column's wiring, and 417 for ck
+  to fall below 10%.
+- Fix: the three pull-ups at 0.84/0.5, the same gate area, so SENSE, c2 and c4 carry the same
+  load and the clock's rise after SENSE is kept (the capture margin that entries 46 to 52 lost).
+  The return takes 519 ns at ss_cold and 388 at sf_cold (margins 3.7 and 5.0 on the slice); the
+  clock's rise after SENSE is 231.9 ns at ss_cold (229.7 before) and, with 2 ns steps at tt,
+  26.2 ns (25.9 before); a zero's m1 reaches 20% of VDD 13.6 ns before ck rises at trim code 3
+  and 22.1 at code 4 (12.9 and 21.4 before). The timing bench now holds it as an own row,
+  ck_return (at least 2).
+- Run: the two-read slice at ss_cold, sf_cold and tt (development copy, 20 ns and 2 ns steps);
+  timing bench at sf_cold and ss_cold, window bench at tt, ff_hot and fs_cold, macro at tt,
+  ss_cold and sf_cold and wake at ss_cold with entries 53 and 54 together (development runs,
+  figures in entry 54).
+
+## 54. Read energy, attempt 3: the slave's own nodes drive the level shifter
+- Symptom: 3.57 pJ at tt against 2 (1.85 pJ in the level shifters' VDDD); entry 48 found the
+  shifters' inputs overlapping on a read of ones, and its fix went out with the faster register
+  clock of entry 49 (entry 52).
+- Cause: entry 48. The two output inverters (Q from s1, QB from s2) let Q rise before QB fell.
+- Fix: entry 48's change alone, on the six-stage clock: QB is the slave's input node and Q its
+  inverter, and the output inverters are gone (37 devices, the drawn read buffer 6.09 by
+  33.78 um). On the slice at tt (2 ns steps) a flip each way takes 62 fJ of the shifters' VDDD
+  against 142, and a read of 0 reaches Q at 123 ns against 143; at ss_cold (20 ns steps) the read
+  of 1 at 1057 ns and of 0 at 977 (1077 and 1137 before). The capture margin is kept (entry 53).
+  The unit level-shifter bench's stand-in follows the new driver: 29.6 fJ a rising flip and
+  25.6 a falling one at tt.
+- Run: as entry 53.

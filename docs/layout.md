@@ -35,7 +35,7 @@ layout/plot.py renders the pictures below with KLayout.
 - Read buffer: devices in slots, NMOS on the left, PMOS on the right, a device and its
   complement in one slot, series pairs on one strip. Each terminal goes by a horizontal stub to
   a vertical met2 track of its net, NMOS stubs in met1 and PMOS stubs in met3, so stubs of one
-  slot never cross. 41 devices in 17 slots: 6.25 um by 37.66 um.
+  slot never cross. 37 devices in 15 slots: 6.09 um by 33.78 um.
 
 ## Checks
 
