@@ -4,7 +4,7 @@ Review table
 
 The project's own record of the design review of the plan (findings R1 to R15, dated
 2026-12-21), of a second review of the plan (cases S1 to S6) and of the review of the first
-cut (cases C1 to C8) and of this step (C9 to C11). Each line names the bench or
+cut (cases C1 to C8) and of this step (C9 to C12). Each line names the bench or
 test that shows the finding handled, and its state. Figures are from schematic-level runs
 unless a line says otherwise; the runs are named in the datasheet's tables and in
 signoff/pending.
@@ -58,7 +58,10 @@ Design review of the plan
    * - R9
      - pull-ups slow at sf_cold
      - every block sized at the worse of ss/fs cold and sf cold (device tables); macro at sf_cold in the corner run
-     - macro per-stage measures at sf_cold not built yet (pending)
+     - the macro bench prints CLK to WLEN, WLEN to SENSE and SENSE to Q of its marked read
+       (stretch rows at the plan's budgets) and the lowest read bitline or VGND at the next CLK
+       rise (own row precharge_restore, at least 90% of VDD): 99.99% at sf_cold, 99.96% at tt;
+       SENSE to Q is 693 ns at sf_cold against the plan's 150 (development runs of 7d9ec4b)
    * - R10
      - MP10 left out moves the bitline 2 to 9%, 40% row still passes
      - swing bench prints level_shift_pct (own row level_shift, met: under 0.01% of VDD); fault tests/faults/no_mp10.patch aimed at it
@@ -222,6 +225,16 @@ otherwise.
      - the model's capture stage is measured with the master settled, so after the register's
        change the model runs 19% fast at tt
      - medium
-     - a capture deck whose SENSE rises with the bitlines still moving is still owed (failures 50)
-     - 3.1 to 11.4% on the kept cells (development runs of the model bench); the capture deck
-       is still owed before the register changes again
+     - the capture is measured on the model bench's stages deck, whose SENSE comes from the
+       timing block with the bitlines still moving; the separate capture deck is gone
+       (failures 50, 55)
+     - closed: model_agreement 0.9 to 3.3% at the five corners on the read buffer of failures
+       54 (development runs of the model bench)
+   * - C12
+     - the read buffers' register clock comes back low 40 ns after the next precharge ends at
+       sf_cold (margin 1.19 at ss_cold): its resting-high stages pull up through
+       pfet_01v8_lvt 0.42/1 into the drawn column's wiring
+     - medium
+     - those pull-ups at 0.84/0.5, the same gate area, so the clock's rise after SENSE is kept;
+       own row ck_return, at least 2 (failures 53)
+     - timing bench: 2.14 at ss_cold and 4.30 at sf_cold (development runs of 7d9ec4b)

@@ -11,10 +11,13 @@ At the corner that signoff sets ($SIGNOFF_*), in $SIGNOFF_DIR:
                read buffer's output against its RBL with VGND held at five levels
   caps.sp      a 200 ns ramp on RBL (extracted column, off ports), TBL and VGND (trim replica,
                decap and 16 read buffers reading ones, then zeros): C = charge over swing
-  stages.sp    the read's control path on blocks (timing, row and dummy-row drivers, replicas,
-               two read buffers each on a bitcell and 48 off ports, level shifters with their
-               kit-cell load): CLK to WLEN, WLEN to RWLD, the timing line's trip and SENSE,
-               SENSE to Q and the level shifter, each edge of a read of 1 and of 0
+  stages.sp    the read's path on blocks (timing, row and dummy-row drivers, replicas, two
+               extracted columns with 48 off ports each and their registers holding the
+               opposite of what they read, level shifters with their kit-cell load): CLK to
+               WLEN, WLEN to RWLD, the timing line's trip and SENSE, SENSE to Q and the level
+               shifter, each edge of a read of 1 and of 0. The capture is taken here, with
+               SENSE's own edge and each master still following its stage 2: a separate deck
+               with a bench SENSE edge ran 4 ns fast at ff_hot (docs/failures.md entry 55)
   slice.sp     the read slice of benches/slice_gen.py (extracted columns), one copy with the
                other 63 cells at 0 and each read buffer's register holding the opposite of
                what it reads: CLK rise to each Q (the level shifter's output, 50% of VDDD)
@@ -266,18 +269,16 @@ XRPS1 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XRPS2 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XRPS3 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XCVG vgnd 0 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-* two bitlines, each a bitcell on row 0 and 48 off ports at 0, with the column's precharge
-* and park devices; A's cell holds 1, B's 0
-XCA 0 rwl0 0 vdd rbla rvdd vdd 0 bitcell
-XCB 0 rwl0 vdd 0 rblb rvdd vdd 0 bitcell
+* two extracted columns, each with its 48 off ports (data 0), and their level shifters with
+* the user's kit buffer; row 0 holds 1 in column A and 0 in column B, the other rows 0
+XCA rwl0 ROWS 0 0 rbla pre_n park vgnd sense cqa cqab rvdd vdd 0 column
+XCB rwl0 ROWS 0 0 rblb pre_n park vgnd sense cqb cqbb rvdd vdd 0 column
 XOA rbla rvdd 0 vdd 0 offcells
 XOB rblb rvdd 0 vdd 0 offcells
-XPA rbla pre_n rvdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 as=0.174 ad=0.174 ps=1.78 pd=1.78
-XPB rblb pre_n rvdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 as=0.174 ad=0.174 ps=1.78 pd=1.78
-XKA rbla park 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XKB rblb park 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XRBA rbla vgnd pre_n sense cqa cqab rvdd vdd 0 readbuf
-XRBB rblb vgnd pre_n sense cqb cqbb rvdd vdd 0 readbuf
+XLA cqa cqab qa vdd vddd 0 lvlup
+XLB cqb cqbb qb vdd vddd 0 lvlup
+XQA qa 0 0 vddd vddd uqa sky130_fd_sc_hd__buf_2
+XQB qb 0 0 vddd vddd uqb sky130_fd_sc_hd__buf_2
 * the core's wires that this path carries, as the read slice's
 Cwpre pre_n 0 {cwire*0.2f*300}
 Cwsense sense 0 {cwire*0.2f*100}
@@ -285,18 +286,19 @@ Cwvgnd vgnd 0 {cwire*0.2f*100}
 Cwwlr wlenr 0 {cwire*0.2f*50}
 Cwwlw wlenw 0 {cwire*0.2f*50}
 Cwpark park 0 {cwire*0.2f*150}
-* cells
-.ic v(xca.q)={vdd} v(xca.qb)=0 v(xcb.q)=0 v(xcb.qb)={vdd}
-"""
+* each register (its slave's nodes are Q and QB) holding the opposite of what it reads
+.ic v(cqa)=0 v(cqab)={vdd}
+.ic v(cqb)={vdd} v(cqbb)=0
+""".replace("ROWS", " ".join(["0"] * 31))
 
 STAGE_MEASURES = ["t_clk", "t_wlen", "t_rwl", "t_rwld", "t_tdet", "v_trip", "t_sense"]
 
 
 def stages_deck(header, netlist):
-    d = [preamble("stages: the read's control path on blocks, each stage's delay", header,
-                  netlist, kit=True), STAGES_PATH]
+    d = [preamble("stages: the read's path on blocks, each stage's delay", header, netlist,
+                  kit=True), STAGES_PATH, cell_ics()]
     d += [".control", "set num_threads=1",
-          "save p_clk wlenr rwl0 rwld tbl xtm.tdet sense",
+          "save p_clk wlenr rwl0 rwld tbl xtm.tdet sense cqa cqb qa qb",
           "tran 10n 4u 0 10n",
           "let half = vddc/2", "let halfd = vdddc/2", "let high90 = 0.9*vddc",
           "meas tran t_clk when v(p_clk)=$&halfd rise=1 td=1.9u",
@@ -307,69 +309,27 @@ def stages_deck(header, netlist):
           "meas tran t_tdet when v(xtm.tdet)=$&half rise=1 td=1.9u",
           "meas tran v_trip find v(tbl) at=t_tdet",
           "meas tran t_sense when v(sense)=$&half rise=1 td=1.9u",
-          "print " + " ".join(STAGE_MEASURES), ".endc", ".end"]
+          "* SENSE to each register's output and to its level shifter's, a read of 1 (A) and of 0",
+          "* (B), with SENSE's own edge and each master still following its stage 2",
+          "meas tran t_cqa when v(cqa)=$&half rise=1 td=1.9u",
+          "meas tran t_cqb when v(cqb)=$&half fall=1 td=1.9u",
+          "meas tran t_qa when v(qa)=$&halfd rise=1 td=1.9u",
+          "meas tran t_qb when v(qb)=$&halfd fall=1 td=1.9u",
+          "print " + " ".join(STAGE_MEASURES + CAPTURE_MEASURES[1:]), ".endc", ".end"]
     return "\n".join(d) + "\n"
 
-
-CAPTURE = """
-VVDDD vddd 0 {vddd}
-* bench edges from pulse sources through two inverters of kit devices on VDD: the precharge
-* ends at 1 us; a bench pull-down takes column A's bitline down from 1.01 us (it then reads a 1,
-* column B's bitline stays up and reads a 0); VGND, high with the bitlines until then as the
-* trim replica holds it, falls from 1.05 us; SENSE rises at 1.6 us
-VS_PRE s_pre 0 PWL(0 0 1u 0 1.002u {vdd})
-VS_PARK s_park 0 PWL(0 0 1.01u 0 1.012u {vdd})
-VS_VG s_vg 0 PWL(0 {vdd} 1.05u {vdd} 1.052u 0)
-VS_SENSE s_sense 0 PWL(0 0 1.6u 0 1.602u {vdd})
-XIP1 i_pre s_pre 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XIP2 i_pre s_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XIP3 pre_n i_pre 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XIP4 pre_n i_pre vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XIK1 i_park s_park 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XIK2 i_park s_park vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XIK3 parka i_park 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XIK4 parka i_park vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XIV1 i_vg s_vg 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XIV2 i_vg s_vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XIV3 vgnd i_vg 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XIV4 vgnd i_vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* the SENSE driver as the timing block's last stage
-XIS1 i_sense s_sense 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XIS2 i_sense s_sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-XIS3 sense i_sense 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XIS4 sense i_sense vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* two extracted columns, every port idle, and their level shifters with the user's kit buffer
-XCA ROWS 0 0 rbla pre_n 0 vgnd sense cqa cqab vdd vdd 0 column
-XDA rbla parka 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCB ROWS 0 0 rblb pre_n 0 vgnd sense cqb cqbb vdd vdd 0 column
-XLA cqa cqab qa vdd vddd 0 lvlup
-XLB cqb cqbb qb vdd vddd 0 lvlup
-XQA qa 0 0 vddd vddd uqa sky130_fd_sc_hd__buf_2
-XQB qb 0 0 vddd vddd uqb sky130_fd_sc_hd__buf_2
-Cwpre pre_n 0 {cwire*0.2f*300}
-Cwsense sense 0 {cwire*0.2f*100}
-* each register holding the opposite of what it reads
-.ic v(cqa)=0 v(cqab)={vdd}
-.ic v(cqb)={vdd} v(cqbb)=0
-""".replace("ROWS", " ".join(["0"] * 32))
 
 CAPTURE_MEASURES = ["t_sense", "t_cqa", "t_cqb", "t_qa", "t_qb"]
 
 
-def capture_deck(header, netlist):
-    d = [preamble("capture: SENSE to the read buffer's Q and the level shifter's output, on the "
-                  "extracted column", header, netlist, kit=True), CAPTURE]
-    d += [".control", "set num_threads=1", "save sense cqa cqb qa qb",
-          "tran 10n 2.6u 0 10n",
-          "let half = vddc/2", "let halfd = vdddc/2",
-          "meas tran t_sense when v(sense)=$&half rise=1 td=1.5u",
-          "meas tran t_cqa when v(cqa)=$&half rise=1 td=1.5u",
-          "meas tran t_cqb when v(cqb)=$&half fall=1 td=1.5u",
-          "meas tran t_qa when v(qa)=$&halfd rise=1 td=1.5u",
-          "meas tran t_qb when v(qb)=$&halfd fall=1 td=1.5u",
-          "print " + " ".join(CAPTURE_MEASURES), ".endc", ".end"]
-    return "\n".join(d) + "\n"
-
+def cell_ics():
+    """.ic lines for the stages deck's cells: row 0 holds 1 in column A and 0 in column B."""
+    out = []
+    for col, d0 in (("xca", 1), ("xcb", 0)):
+        for r in range(16):
+            q = d0 if r == 0 else 0
+            out.append(f".ic v({col}.xc{r}_q)={{{q}*vdd}} v({col}.xc{r}_qb)={{{1 - q}*vdd}}")
+    return "\n".join(out)
 
 
 def slice_deck(header, netlist):
@@ -498,15 +458,14 @@ def icarus(exe, workdir, params, mode, extra=()):
 def measure(workdir, header, netlist, vdd, vddd):
     """Runs the block decks (two at a time) and the slice; returns params, the slice's access."""
     cur_text, cur_names = currents_deck(header, netlist)
-    jobs = [("slice.sp", slice_deck(header, netlist)), ("stages.sp", stages_deck(header, netlist)),
-            ("capture.sp", capture_deck(header, netlist)), ("currents.sp", cur_text),
-            ("caps.sp", caps_deck(header, netlist))]
+    jobs = [("stages.sp", stages_deck(header, netlist)), ("slice.sp", slice_deck(header, netlist)),
+            ("currents.sp", cur_text), ("caps.sp", caps_deck(header, netlist))]
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(ngspice, workdir, name, text) for name, text in jobs}
         logs = {name: fut.result() for name, fut in futures.items()}
     stages = figures(logs["stages.sp"], STAGE_MEASURES)
     caps = figures(logs["caps.sp"], ["c_col", "c_off", "c_tbl", "c_one", "c_o1_all"])
-    capture = figures(logs["capture.sp"], CAPTURE_MEASURES)
+    capture = figures(logs["stages.sp"], CAPTURE_MEASURES)
     sl = figures(logs["slice.sp"], ["slice_rise_ns", "slice_fall_ns"])
     with open(os.path.join(workdir, "currents.txt")) as f:
         rows = read_columns(f.read(), 2 * len(cur_names))

@@ -660,3 +660,23 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   The unit level-shifter bench's stand-in follows the new driver: 29.6 fJ a rising flip and
   25.6 a falling one at tt.
 - Run: as entry 53.
+
+## 55. The model's capture stage, with SENSE's own edge
+- Symptom: with entry 54's read buffer the model bench's model_agreement came to 18.5% at
+  ff_hot (9.3% at tt, 6.0 sf_cold, 3.0 fs_cold, 4.6 ss_cold): the model's read of 0 at 33.6 ns
+  against the slice's 41.2. Design review case C11 had owed a capture deck whose SENSE rises
+  with the bitlines still moving.
+- Cause: the capture deck gave SENSE a bench edge 1.6 us into the read, with the master long
+  settled. A deck with the cells, the trim replica, the row driver and the dummy row, and SENSE
+  at the read path's own delay after WLENR, still came to 15.4%: on the slice SENSE rises from
+  10% to 50% in 1.9 ns (0.43 in the deck), c1 falls later, and the clock reaches ckb 3.6 ns
+  later after SENSE; the timing block's detector, latch and two inverters set that edge.
+- Fix: the capture is measured on the stages deck, whose SENSE comes from the timing block: its
+  two bitcells and read buffers become two extracted columns with their registers preset
+  opposite, level shifters and kit buffers, and it prints SENSE to each register's output and
+  to each shifter's. The separate capture deck is gone. model_agreement 0.97% at ff_hot, 3.28
+  tt, 3.04 ss_cold, 0.90 sf_cold and 1.93 fs_cold; the tdd_load fault still moves it to 22.6% at
+  tt. The capture and the control path's delays now come from the read path's own blocks, so
+  the row checks the model's equations for the timing line, the bitlines, VGND and the trip.
+- Run: model bench at the five corners on entry 54's cells, each deck variant (development
+  runs); the fault in a copy at tt.
