@@ -680,3 +680,19 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   the row checks the model's equations for the timing line, the bitlines, VGND and the trip.
 - Run: model bench at the five corners on entry 54's cells, each deck variant (development
   runs); the fault in a copy at tt.
+
+## 56. The macro under mismatch at ss_cold
+- Symptom: `make macro-mismatch` at ss_cold on 7d9ec4b: four of five fixed-seed samples ended
+  the search with CAL_FLAG set and read 9 to 56 bits wrong, the fifth read one bit wrong; the
+  nominal run read all right with the window 3 to 7 (docs/macro_mismatch.md). At tt all five
+  samples read right (on c06b9d6's read buffer).
+- Cause: not shown with inner nodes. In the failing samples the ones read right only up to trim
+  code 3, where the nominal devices read them right up to 7: a stronger VGND pulls a one's
+  stage 1 down while its bitline is still high, and the cells' read current and the buffers'
+  stage-1 devices spread where that happens at ss_cold; the zeros' lower edge moved little (3 or
+  4). Some reads left Q moving up to 1979 ns after CLK.
+- Fix: open (signoff/pending, macro_mismatch). The read slice under mismatch at ss_cold, with
+  each buffer's o1 and VGND saved, comes first; a window-mismatch run of the window bench
+  (make window-mismatch) would show it code by code.
+- Run: `python3 tools/macro_mismatch.py --bench macro -j 6 --corners ss_cold` on 7d9ec4b
+  (a clean clone), and on c06b9d6 at tt.
