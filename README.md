@@ -34,88 +34,85 @@ its extraction stands in the read path of every bench.
 ## Results
 
 The tables below are the sign-off run's own (spec/table.md of `signoff run` on each
-configuration), run by `bash .ci/run` (`make test`) on a clean clone of commit ccd3df0,
-2026-12-23, about 95 minutes in all with six runs at a time. Every block is simulated from its
-schematic except the column, which is drawn and simulated from its extraction in every bench that
-includes it; signoff's "on the schematic" says that some block of the bench is still a schematic.
-The model's figures come from the real-number model, the logic's from Icarus, the flow's from the
-routed controller.
+configuration), run by `bash .ci/run` (`make test`) on a clean clone of commit 55b74b0,
+2026-12-23, 78 minutes in all with six runs at a time and nothing else running. Every block is
+simulated from its schematic except the column, which is drawn and simulated from its
+extraction in every bench that includes it; signoff's "on the schematic" says that some block
+of the bench is still a schematic. The model's figures come from the real-number model, the
+logic's from Icarus, the flow's from the routed controller. Both configurations ended SIGNOFF
+OPEN: everything that failed is on signoff/pending, and nothing is signed off.
 
-That run ended SIGNOFF FAIL for signoff/sram.toml. Its read buffers had a faster register clock,
-which read every word read after a write as 0x0000 at sf_cold (function, 16 bits), narrowed the
-trim window to 2 codes at tt and 1 at ff_hot, and gave 17 errors in the wake run at ss_cold, while
-read access at ss_cold was 960.3 ns (docs/failures.md entries 46 to 52). The model bench failed at
-ff_hot because a development run started beside it ran the machine out of memory and killed its
-slice deck; that is a fault of the run, not of the bench. After the run the read buffer and
-timing cells were returned to those of commit ce2d03c, whose clean-clone run (86 minutes) met
-function, trim_window and wake at every corner with read access 1216 ns at ss_cold and read
-energy 3.57 pJ at tt (both listed); that final state has not had a whole sign-off run of its own.
-Rows of the table below that depend on the read buffer or the timing block (function,
-read_access, read_energy, trim_window, wake, timing_overlap, lowv, bitline swing, standby, the
-model's) are therefore figures of ccd3df0's cells, not of the final ones; the flow, logic, write
-and hold rows do not depend on them.
-signoff/column.toml ended SIGNOFF OPEN (DRC in KLayout and Magic, LVS, extraction and the
-missing-contact fault pass; its one read row misses). What misses, and why, is in
-signoff/pending.
+What misses: read access at ss_cold (1124.9 ns against 1000), read energy at tt (2.23 pJ against
+2), the bitline swing under mismatch at fs_cold (five of ten samples below 40% of VDD), the
+planted no_mp10 fault, which no figure of the design catches, and the drawn column's own
+bitline row. The stretch rows at the plan's stage budgets miss at the cold corners and gate
+nothing. Outside CI, the macro under mismatch reads wrong at ss_cold in four samples of five
+(docs/macro_mismatch.md). What misses, and why, is in signoff/pending; each failure met while
+designing is in docs/failures.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Calibration, then a checkerboard and its inverse on four words, read back without error (typical) | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Read access, clock rise to the slowest data bit, with the extracted column | at most 1000 | 960.29 | ns | ss_cold | 960.29 | 960.29 | met on the schematic |
-| Read bitline high minus low at the sense instant, worst data on the other 63 cells | at least 40 | 47.668 | % of VDD | fs_cold | 47.668 | 99.056 | met on the schematic |
+| Read access, clock rise to the slowest data bit, with the extracted column | at most 1000 | 1124.9 | ns | ss_cold | 1124.9 | 1124.9 | missed on the schematic |
+| Read bitline high minus low at the sense instant, worst data on the other 63 cells | at least 40 | 47.839 | % of VDD | fs_cold | 47.839 | 99.064 | met on the schematic |
 | Hold static noise margin, mean minus three sigma under mismatch, at 0.55 V, tt, 70 C | at least 60 | 83.595 | mV | tt temp=70 vdd=0.55, 3sigma of 50 samples | 83.595 | 186.61 | met on the schematic |
 | Write without wordline boost, wordline rise to the slowest cell settled | at most 200 | 152.9 | ns | sf_cold | 8.404 | 152.9 | met on the schematic |
-| Standby current from VDD of the 256 cells, the replicas and the periphery, parked | at most 1 | 0.56928 | uA | ff_hot | 0.56928 | 0.56928 | met on the schematic |
+| Standby current from VDD of the 256 cells, the replicas and the periphery, parked | at most 1 | 0.56972 | uA | ff_hot | 0.56972 | 0.56972 | met on the schematic |
 | Calibration settles within 16 cycles | at most 16 | 15 | cycles | tt | 15 | 15 | met on the schematic |
 | Calibration flag clear at the end of the search | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| After calibration, a checkerboard and its inverse on four words read back without error | at most 0 | 16 | bits | sf_cold | 0 | 16 | missed on the schematic |
-| Read energy per 16-bit word at 0.6 V, tt, 27 C: VDD, and the level shifters' share of VDDD | at most 2 | 2.346 | pJ | tt | 2.346 | 2.346 | missed on the schematic |
-| Real-number model against the transistors on read access | at most 15 |  | % |  |  |  | not measured |
+| After calibration, a checkerboard and its inverse on four words read back without error | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Read energy per 16-bit word at 0.6 V, tt, 27 C: VDD, and the level shifters' share of VDDD | at most 2 | 2.23 | pJ | tt | 2.23 | 2.23 | missed on the schematic |
+| Real-number model against the transistors on read access | at most 15 | 3.2751 | % | tt | 0.89815 | 3.2751 | met on the schematic |
 | Self-checking bench of the calibration logic around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | The logic through the kit's stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 991.7 | ns | tt | 991.7 | 991.7 | met |
 | Worst hold slack of the routed logic at the slow and fast corners, 5% derate | at least 0 | 0.253 | ns | tt | 0.253 | 0.253 | met |
 | A correct read at 0.45 V, typical | at most 0 | 0 | bits | tt vdd=0.45 | 0 | 0 | met on the schematic (stretch) |
-| Read access at 0.45 V, typical | at most 5000 | 1427.4 | ns | tt vdd=0.45 | 1427.4 | 1427.4 | met on the schematic (stretch) |
-| Both read-bitline levels at SENSE move at most 1% of VDD between all-0 and all-1 neighbours (design review R10) | at most 1 | 0.00029091 | % of VDD | sf_cold | 5.4545e-05 | 0.00029091 | met on the schematic |
-| Adjacent trim codes among 1 to 7 that read 0x0000 and 0xFFFF on every bit, all 16 read buffers carrying the word (R2) | at least 3 | 1 | codes | ff_hot | 1 | 4 | missed on the schematic |
-| No error after a write with SLEEP asked, standby, wake, a new search and the words read back (R5) | at most 0 | 17 | errors | ss_cold | 0 | 17 | missed on the schematic |
+| Read access at 0.45 V, typical | at most 5000 | 1513.2 | ns | tt vdd=0.45 | 1513.2 | 1513.2 | met on the schematic (stretch) |
+| Both read-bitline levels at SENSE move at most 1% of VDD between all-0 and all-1 neighbours (design review R10) | at most 1 | 0.00029091 | % of VDD | sf_cold | 1.8182e-05 | 0.00029091 | met on the schematic |
+| Adjacent trim codes among 1 to 7 that read 0x0000 and 0xFFFF on every bit, all 16 read buffers carrying the word (R2) | at least 3 | 4 | codes | ss_cold | 4 | 5 | met on the schematic |
+| No error after a write with SLEEP asked, standby, wake, a new search and the words read back (R5) | at most 0 | 0 | errors | ss_cold | 0 | 0 | met on the schematic |
+| The read buffers' register clock back below 10% of VDD before the next precharge ends: the precharge phase over the time from its start to the clock low, the least over the bench's reads | at least 2 | 2.1377 |  | ss_cold | 2.1377 | 71.928 | met on the schematic |
 | Time the precharge is on while a wordline or RWLD is above 10% of VDD (R1, R15) | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
-| Read bitline swing at SENSE on the read slice under mismatch, every sample of ten (fixed seeds) | at least 40 | 27.581 | % of VDD | fs_cold sample 9 | 27.581 | 57.326 | missed on the schematic |
-| Standby current from VDD plus the level shifters' VDDD current, parked (second review, standby case) | at most 1 | 0.57453 | uA | ff_hot | 0.57453 | 0.57453 | met on the schematic |
-| The real-number model's trim window: adjacent codes among 1 to 7 that read 15 fixed-seed random words and their complements without error | at least 3 |  | codes |  |  |  | not measured |
-| The model with 128 cells on a bitline, its timing line grown with it: bitline swing at SENSE | at least 40 |  | % of VDD |  |  |  | not measured (stretch) |
-| The model with 128 cells on a bitline, its timing line grown with it: read access | at most 1000 | 1354.8 | ns | ss_cold | 1354.8 | 1354.8 | missed on the schematic (stretch) |
+| Read bitline swing at SENSE on the read slice under mismatch, every sample of ten (fixed seeds) | at least 40 | 29.48 | % of VDD | fs_cold sample 8 | 29.48 | 48.782 | missed on the schematic |
+| Standby current from VDD plus the level shifters' VDDD current, parked (second review, standby case) | at most 1 | 0.57493 | uA | ff_hot | 0.57493 | 0.57493 | met on the schematic |
+| The real-number model's trim window: adjacent codes among 1 to 7 that read 15 fixed-seed random words and their complements without error | at least 3 | 6 | codes | fs_cold | 6 | 7 | met on the schematic |
+| The model with 128 cells on a bitline, its timing line grown with it: bitline swing at SENSE | at least 40 | 50.444 | % of VDD | tt | 50.444 | 88.696 | met on the schematic (stretch) |
+| The model with 128 cells on a bitline, its timing line grown with it: read access | at most 1000 | 1533.4 | ns | ss_cold | 1533.4 | 1533.4 | missed on the schematic (stretch) |
+| The lowest of the 16 read bitlines and VGND at the CLK rise after the 0xFFFF read (design review R9) | at least 90 | 98.85 | % of VDD | ff_hot | 98.85 | 99.99 | met on the schematic |
+| The plan's budget: CLK rise to WLENR at 50% of VDD, the marked read of the macro | at most 80 | 157.77 | ns | sf_cold | 9.34 | 157.77 | missed on the schematic (stretch) |
+| The plan's budget: WLENR to SENSE, the far-end wordline and the bitline, the marked read of the macro | at most 550 | 716.77 | ns | fs_cold | 22.82 | 716.77 | missed on the schematic (stretch) |
+| The plan's budget: SENSE to the slowest user Q bit, capture and level shifter, the marked read of the macro | at most 150 | 693.16 | ns | sf_cold | 20.55 | 693.16 | missed on the schematic (stretch) |
 
 The drawn column alone (signoff/column.toml, extracted):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| The drawn column alone: its far cell takes the extracted bitline and 48 off ports to half of VDD within the plan's 350 ns sense budget | at most 350 | 691.04 | ns | fs_cold | 12.137 | 691.04 | missed |
-| The drawn column's bitline precharged at the read's start | at least 98 | 100.32 | % of VDD | fs_cold | 100.32 | 101.07 | met |
+| The drawn column alone: its far cell takes the extracted bitline and 48 off ports to half of VDD within the plan's 350 ns sense budget | at most 350 | 690.38 | ns | fs_cold | 12.125 | 690.38 | missed |
+| The drawn column's bitline precharged at the read's start | at least 98 | 100.31 | % of VDD | fs_cold | 100.31 | 101.07 | met |
 
-Time of each bench in that run, summed over its runs (one thread each, so CPU minutes; the
-machine also ran development work, about 15% slower than alone):
+Time of each bench in that run, summed over its runs (one thread each, so CPU minutes, from
+the run folders' file times):
 
 | bench | runs | minutes |
 |---|---|---|
-| macro | 5 | 219.5 |
-| window | 5 | 78.9 |
-| wake | 2 | 66.0 |
-| timing | 5 | 44.2 |
-| lowv | 1 | 41.6 |
-| swing | 15 | 14.1 |
-| write | 5 | 9.2 |
-| standby | 1 | 6.2 |
+| macro | 5 | 175.6 |
+| window | 5 | 69.3 |
+| wake | 2 | 59.2 |
+| timing | 5 | 38.2 |
+| lowv | 1 | 32.1 |
+| swing | 15 | 11.4 |
+| write | 5 | 6.7 |
+| standby | 1 | 4.6 |
 | model | 5 | 3.2 |
-| flow | 1 | 2.5 |
-| snm | 50 | 1.1 |
+| flow | 1 | 1.9 |
+| snm | 50 | 0.9 |
 | colread | 5 | 0.2 |
 | logic | 1 | under 0.1 |
 
 The controller through the kit's stock OpenROAD flow (bench flow, flow/run.sh; the same figures
-in the clean-clone run of ccd3df0 and in a development run): the detailed router leaves no violation, and
+in the clean-clone runs of ccd3df0 and 55b74b0): the detailed router leaves no violation, and
 the routed design, with its extracted wiring, a 4 us clock and a 5% derate, keeps 991.7 ns of
 setup slack (q_core to the trim register at ss_100C_1v60) and 0.253 ns of hold slack (a
 register's own feedback at ff_n40C_1v95). It holds 439 logic cells (56 flip-flops, and 82
@@ -132,10 +129,10 @@ and the sky130A kit under $PDK_ROOT); they install the Python packages they need
     make        # builds the controller and runs the macro at the typical corner, printing its
                 # figures (about 25 minutes)
     make test   # CI: builds everything from source, runs the project's tests, `signoff run` on
-                # each configuration in signoff/, and prints signoff/pending (about 90 minutes)
+                # each configuration in signoff/, and prints signoff/pending (about 80 minutes)
 
-A whole-core ngspice run holds about 2.9 GB, so `make test` lets signoff run six at a time
-(SIGNOFF_JOBS=6) on this machine's 24 GB.
+A whole-core ngspice run holds about 3.3 GB, so `make test` lets signoff run six at a time
+(SIGNOFF_JOBS=6) on this machine's 24 GB; no other simulation may run beside it.
 
 The project needs `signoff`, the sign-off command of this machine: it runs the benches at the
 five corners of the locked limits (signoff/sram.limits.toml) and judges every row. Its last line
@@ -155,6 +152,8 @@ Longer runs are make targets outside CI, with their results recorded in docs/:
     make crossings       # each block's shortest bench outside the five corners (docs/crossings.md)
     make macro-mismatch  # the whole macro, five mismatch seeds at tt and ss_cold
                          # (docs/macro_mismatch.md)
+    make window-mismatch # the whole core's trim window, five mismatch seeds at tt and
+                         # fs_cold (docs/window_mismatch.md; not run yet)
     make flow            # the controller through the stock OpenROAD flow (build/flow, about
                          # 2 minutes on two cores; CI runs it as the bench flow)
     make flow-plot       # its routed layout's picture (docs/flow_layout.png), after make flow

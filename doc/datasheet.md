@@ -136,61 +136,69 @@ run); no figure splits it further by block.
 
 <!-- electrical table: written by tools/datasheet.py; edit that script, not this part -->
 
-Figures of the clean-clone run of ce2d03c (2026-12-22), read from each configuration's spec/values.csv by tools/datasheet.py. Least and greatest are over the row's corners and samples; the typical value is the tt corner's, and a mean-minus-three-sigma row shows its mean. A row is met when every value of the run is within its limit.
+Figures of the clean-clone run of 55b74b0, read from each configuration's spec/values.csv by tools/datasheet.py. Least and greatest are over the row's corners and samples; the typical value is the tt corner's, and a mean-minus-three-sigma row shows its mean. A row is met when every value of the run is within its limit.
 
 **sram (signoff/sram.toml)**
 
 | Row | Limit | Least | Typical (tt) | Greatest | Unit | Worst at | Result | Simulated from |
 |---|---|---|---|---|---|---|---|---|
 | Calibration, then a checkerboard and its inverse on four words, read back without error (typical) (`function_tt`) | at most 0 | 0 | 0 | 0 | bits | tt | met | schematic |
-| Read access, clock rise to the slowest data bit, with the extracted column (`read_access`) | at most 1000 | 1216.4 | — | 1216.4 | ns | ss_cold | missed | schematic |
-| Read bitline high minus low at the sense instant, worst data on the other 63 cells (`bitline_swing`) | at least 40 | 47.78 | 62.862 | 98.741 | % of VDD | fs_cold | met | schematic |
+| Read access, clock rise to the slowest data bit, with the extracted column (`read_access`) | at most 1000 | 1124.9 | — | 1124.9 | ns | ss_cold | missed | schematic |
+| Read bitline high minus low at the sense instant, worst data on the other 63 cells (`bitline_swing`) | at least 40 | 47.839 | 62.442 | 99.064 | % of VDD | fs_cold | met | schematic |
 | Hold static noise margin, mean minus three sigma under mismatch, at 0.55 V, tt, 70 C (`hold_snm`) | at least 60 | 83.595 | 135.1 (mean) | 186.61 | mV | tt temp=70 vdd=0.55, 3sigma of 50 samples | met | schematic |
 | Write without wordline boost, wordline rise to the slowest cell settled (`write_time`) | at most 200 | 8.404 | 18.625 | 152.9 | ns | sf_cold | met | schematic |
-| Standby current from VDD of the 256 cells, the replicas and the periphery, parked (`standby`) | at most 1 | 0.60165 | — | 0.60165 | uA | ff_hot | met | schematic |
+| Standby current from VDD of the 256 cells, the replicas and the periphery, parked (`standby`) | at most 1 | 0.56972 | — | 0.56972 | uA | ff_hot | met | schematic |
 | Calibration settles within 16 cycles (`cal_cycles`) | at most 16 | 15 | 15 | 15 | cycles | tt | met | schematic |
 | Calibration flag clear at the end of the search (`cal_flag`) | at most 0 | 0 | 0 | 0 |  | tt | met | schematic |
 | After calibration, a checkerboard and its inverse on four words read back without error (`function`) | at most 0 | 0 | 0 | 0 | bits | tt | met | schematic |
-| Read energy per 16-bit word at 0.6 V, tt, 27 C: VDD, and the level shifters' share of VDDD (`read_energy`) | at most 2 | 3.5731 | 3.5731 | 3.5731 | pJ | tt | missed | schematic |
-| Real-number model against the transistors on read access (`model_agreement`) | at most 15 |  |  |  | % |  | not measured |  |
-| Self-checking bench of the calibration logic around the model (`logic_bench`) | at most 0 |  |  |  |  |  | not measured |  |
-| Reset test in Icarus: outputs that are unknown after reset (`logic_reset`) | at most 0 |  |  |  |  |  | not measured |  |
-| The logic through the kit's stock OpenROAD flow: routing violations (`logic_routed`) | at most 0 |  |  |  |  |  | not measured |  |
-| Worst setup slack of the routed logic at the slow and fast corners, 5% derate (`logic_setup`) | at least 0 |  |  |  | ns |  | not measured |  |
-| Worst hold slack of the routed logic at the slow and fast corners, 5% derate (`logic_hold`) | at least 0 |  |  |  | ns |  | not measured |  |
+| Read energy per 16-bit word at 0.6 V, tt, 27 C: VDD, and the level shifters' share of VDDD (`read_energy`) | at most 2 | 2.23 | 2.23 | 2.23 | pJ | tt | missed | schematic |
+| Real-number model against the transistors on read access (`model_agreement`) | at most 15 | 0.89815 | 3.2751 | 3.2751 | % | tt | met | schematic |
+| Self-checking bench of the calibration logic around the model (`logic_bench`) | at most 0 | 0 | 0 | 0 |  | tt | met | configured netlists |
+| Reset test in Icarus: outputs that are unknown after reset (`logic_reset`) | at most 0 | 0 | 0 | 0 |  | tt | met | configured netlists |
+| The logic through the kit's stock OpenROAD flow: routing violations (`logic_routed`) | at most 0 | 0 | 0 | 0 |  | tt | met | configured netlists |
+| Worst setup slack of the routed logic at the slow and fast corners, 5% derate (`logic_setup`) | at least 0 | 991.7 | 991.7 | 991.7 | ns | tt | met | configured netlists |
+| Worst hold slack of the routed logic at the slow and fast corners, 5% derate (`logic_hold`) | at least 0 | 0.253 | 0.253 | 0.253 | ns | tt | met | configured netlists |
 | A correct read at 0.45 V, typical (`low_voltage_read`) | at most 0 | 0 | 0 | 0 | bits | tt vdd=0.45 | met (stretch) | schematic |
-| Read access at 0.45 V, typical (`low_voltage_access`) | at most 5000 | 1572.9 | 1572.9 | 1572.9 | ns | tt vdd=0.45 | met (stretch) | schematic |
-| Both read-bitline levels at SENSE move at most 1% of VDD between all-0 and all-1 neighbours (design review R10) (`level_shift`) | at most 1 | 7.2727e-05 | 8.3333e-05 | 0.00027273 | % of VDD | sf_cold | met | schematic |
-| Adjacent trim codes among 1 to 7 that read 0x0000 and 0xFFFF on every bit, all 16 read buffers carrying the word (R2) (`trim_window`) | at least 3 | 4 | 4 | 5 | codes | tt | met | schematic |
+| Read access at 0.45 V, typical (`low_voltage_access`) | at most 5000 | 1513.2 | 1513.2 | 1513.2 | ns | tt vdd=0.45 | met (stretch) | schematic |
+| Both read-bitline levels at SENSE move at most 1% of VDD between all-0 and all-1 neighbours (design review R10) (`level_shift`) | at most 1 | 1.8182e-05 | 8.3333e-05 | 0.00029091 | % of VDD | sf_cold | met | schematic |
+| Adjacent trim codes among 1 to 7 that read 0x0000 and 0xFFFF on every bit, all 16 read buffers carrying the word (R2) (`trim_window`) | at least 3 | 4 | 5 | 5 | codes | ss_cold | met | schematic |
 | No error after a write with SLEEP asked, standby, wake, a new search and the words read back (R5) (`wake`) | at most 0 | 0 | — | 0 | errors | ss_cold | met | schematic |
+| The read buffers' register clock back below 10% of VDD before the next precharge ends: the precharge phase over the time from its start to the clock low, the least over the bench's reads (`ck_return`) | at least 2 | 2.1377 | 19.998 | 71.928 |  | ss_cold | met | schematic |
 | Time the precharge is on while a wordline or RWLD is above 10% of VDD (R1, R15) (`timing_overlap`) | at most 0 | 0 | 0 | 0 | ns | tt | met | schematic |
-| Read bitline swing at SENSE on the read slice under mismatch, every sample of ten (fixed seeds) (`swing_mismatch`) | at least 40 | 26.809 | — | 51.189 | % of VDD | fs_cold sample 8 | missed | schematic |
-| Standby current from VDD plus the level shifters' VDDD current, parked (second review, standby case) (`standby_total`) | at most 1 | 0.60686 | — | 0.60686 | uA | ff_hot | met | schematic |
+| Read bitline swing at SENSE on the read slice under mismatch, every sample of ten (fixed seeds) (`swing_mismatch`) | at least 40 | 29.48 | — | 48.782 | % of VDD | fs_cold sample 8 | missed | schematic |
+| Standby current from VDD plus the level shifters' VDDD current, parked (second review, standby case) (`standby_total`) | at most 1 | 0.57493 | — | 0.57493 | uA | ff_hot | met | schematic |
+| The real-number model's trim window: adjacent codes among 1 to 7 that read 15 fixed-seed random words and their complements without error (`model_window`) | at least 3 | 6 | 7 | 7 | codes | fs_cold | met | schematic |
+| The model with 128 cells on a bitline, its timing line grown with it: bitline swing at SENSE (`model_swing128`) | at least 40 | 50.444 | 50.444 | 88.696 | % of VDD | tt | met (stretch) | schematic |
+| The model with 128 cells on a bitline, its timing line grown with it: read access (`model_access128`) | at most 1000 | 1533.4 | — | 1533.4 | ns | ss_cold | missed (stretch) | schematic |
+| The lowest of the 16 read bitlines and VGND at the CLK rise after the 0xFFFF read (design review R9) (`precharge_restore`) | at least 90 | 98.85 | 99.96 | 99.99 | % of VDD | ff_hot | met | schematic |
+| The plan's budget: CLK rise to WLENR at 50% of VDD, the marked read of the macro (`stage_clk_wlen`) | at most 80 | 9.34 | 22.94 | 157.77 | ns | sf_cold | missed (stretch) | schematic |
+| The plan's budget: WLENR to SENSE, the far-end wordline and the bitline, the marked read of the macro (`stage_wlen_sense`) | at most 550 | 22.82 | 71.29 | 716.77 | ns | fs_cold | missed (stretch) | schematic |
+| The plan's budget: SENSE to the slowest user Q bit, capture and level shifter, the marked read of the macro (`stage_sense_q`) | at most 150 | 20.55 | 60.62 | 693.16 | ns | sf_cold | missed (stretch) | schematic |
 
 **column (signoff/column.toml)**
 
 | Row | Limit | Least | Typical (tt) | Greatest | Unit | Worst at | Result | Simulated from |
 |---|---|---|---|---|---|---|---|---|
-| The drawn column alone: its far cell takes the extracted bitline and 48 off ports to half of VDD within the plan's 350 ns sense budget (`column_read`) | at most 350 | 12.09 | 46.212 | 687.23 | ns | fs_cold | missed | extracted layout |
-| The drawn column's bitline precharged at the read's start (`column_precharged`) | at least 98 | 99.997 | 100.78 | 100.78 | % of VDD | fs_cold | met | extracted layout |
+| The drawn column alone: its far cell takes the extracted bitline and 48 off ports to half of VDD within the plan's 350 ns sense budget (`column_read`) | at most 350 | 12.125 | 46.498 | 690.38 | ns | fs_cold | missed | extracted layout |
+| The drawn column's bitline precharged at the read's start (`column_precharged`) | at least 98 | 100.31 | 101.07 | 101.07 | % of VDD | fs_cold | met | extracted layout |
 
 <!-- end of the electrical table -->
 
 Four rows miss in that run, each listed with its reason in signoff/pending: read access
-(1216 ns at ss_cold against 1000 ns), read energy (3.57 pJ against 2 pJ, more than half of it in
-the level shifters), the bitline swing under mismatch (below), and the drawn column's own
-discharge budget (687 ns at fs_cold against 350 ns; the binding row is read access). The
-controller's rows through the stock OpenROAD flow were met in a development run since (no
-routing violation, 991.7 ns of setup slack and 0.253 ns of hold slack; README.md, Results), but
-not yet in a clean-clone sign-off run.
+(1124.9 ns at ss_cold against 1000 ns), read energy (2.23 pJ against 2 pJ: 1.70 pJ from VDD,
+0.53 pJ in the level shifters), the bitline swing under mismatch (below), and the drawn
+column's own discharge budget (690 ns at fs_cold against 350 ns; the binding row is read
+access). The stretch rows at the plan's stage budgets (CLK to WLEN 80 ns, WLEN to SENSE 550,
+SENSE to Q 150) miss at the cold corners and gate nothing: at ss_cold the marked read takes
+138.7, 505.9 and 480.3 ns.
 
 ## Mismatch and crossings
 
 **Bitline swing under mismatch** (row swing_mismatch, signoff/pending; docs/failures.md,
 entry 31). Ten fixed-seed mismatch samples of the read slice at fs_cold, the corner of the
-smallest nominal swing (47.8% of VDD), gave 26.8 to 51.2% of VDD in the clean-clone run of
-ce2d03c; four samples (26.8, 32.6, 37.6 and 39.3%) fall below the limit of 40%, so the row is
-missed. Near threshold the read stack's current follows its threshold exponentially, and the
+smallest nominal swing (47.8% of VDD), gave 29.5 to 48.8% of VDD in the clean-clone run of
+55b74b0; five samples fall below the limit of 40%, so the row is missed (26.8 to 51.2%, four
+below, on the read buffer before failures 53 and 54, whose device count changes the draws). Near threshold the read stack's current follows its threshold exponentially, and the
 cell and the timing replica each spread the swing. Four timing replicas in parallel average the
 replica's part; the cell's own part remains. The next attempts are a larger read stack or a
 later SENSE, both paid in read access at ss_cold, which already misses.
@@ -199,19 +207,27 @@ later SENSE, both paid in read access at ss_cold, which already misses.
 tt, 70 C in the same run: mean 135.1 mV, standard deviation 17.2 mV, mean minus three sigma
 83.6 mV against the limit of 60 mV; the smallest sample is 80.8 mV.
 
-The whole macro under mismatch (make macro-mismatch) and the trim window under mismatch have
-not been run; both stand in signoff/pending.
+**The macro under mismatch** (docs/macro_mismatch.md, make macro-mismatch; signoff/pending,
+macro_mismatch). Five fixed-seed samples and the nominal devices, the whole macro with its
+controller. At tt (commit c06b9d6, the read buffer before failures 53 and 54) every sample found
+trim code 5 with a clean window and read every bit right. At ss_cold (commit 7d9ec4b, the
+present cells) four samples of five ended the search with CAL_FLAG set, the ones reading right
+only up to code 3, and read 9 to 56 bits wrong; the fifth read one bit wrong; the nominal run
+read all right. The macro does not yet meet its function under mismatch at ss_cold. The trim
+window under mismatch (make window-mismatch) has not been run.
 
 **Crossings** (docs/crossings.md, "Crossings"). Each block's shortest bench was run once, with
 nominal devices, at six crossings outside the five corners: ff at 0.55 V and 70 C with high
 passives, ss at 0.65 V and 0 C with low passives, sf and fs at 0.55 V and 70 C, and ss_cold and
 ff_hot with the opposite passives (make crossings, cells of commit 8703f45, which equal those of
-ce2d03c). The hold row is judged at tt alone, so the hold bench has no row at the crossings.
+ce2d03c; the read buffer has changed since, failures 53 and 54, and the crossings were not run
+again). The hold row is judged at tt alone, so the hold bench has no row at the crossings.
 Every other row met except at fs, 0.55 V, 70 C: there the read slice never fires SENSE, so
 no read ends by itself and the timing bench measures nothing, and standby reaches 2.02 uA
-against 0.60 uA at the specification's ff, 0.65 V, 70 C. The likely causes, not yet shown with
-inner nodes, are the leakage of the SENSE detector's precharge device at hot fast PMOS, and the
-cells' pfet_01v8_lvt pull-ups. The specification does not name that crossing, so no row fails,
+against 0.60 uA at the specification's ff, 0.65 V, 70 C. The timing block's precharge-request
+NAND3 loses to the off-leakage of its pfet_01v8_lvt pull-ups there, so PRE_N never falls
+(docs/failures.md entry 44); by their device figures, the cells' pfet_01v8_lvt pull-ups draw
+most of that standby. The specification does not name that crossing, so no row fails,
 but the case stands in signoff/pending (crossing_fs_hot). Elsewhere the smallest swing was
 52.2% of VDD (ff, 0.55 V, 70 C, high passives) and the slowest write 97.7 ns (ss_cold with low
 passives).
@@ -221,14 +237,17 @@ passives).
 The plots are drawn by tools/datasheet_plots.py (`make datasheet-plots`, not part of CI) from
 development runs of `signoff sim` on the cells of commit afddefb, whose circuits equal those of
 ce2d03c (only comments differ), on 2026-12-23. They are schematic-level, with the drawn column
-extracted in the read slice. The script draws them with KLayout, since matplotlib is not
-installed on this machine.
+extracted in the read slice. The read buffer has changed since (docs/failures.md entries 53 and
+54: its register clock's pull-ups and its outputs) and the plots were not drawn again: SENSE,
+the bitline levels, VGND and the hold butterfly come before those parts, while the standby
+plot's 70 C point was 0.602 uA then against 0.570 uA in the sign-off run above. The script
+draws them with KLayout, since matplotlib is not installed on this machine.
 
 **SENSE time against VDD.** `signoff sim signoff/sram.toml swing --corner C --at
 vdd=0.55,0.6,0.65 --samples 0` at each corner, which keeps its own temperature, VDDD and
 passives. SENSE is the read slice's self-timed sense instant after CLK rise; the macro's read
-access adds the read buffers' register clock, Q and the level shifter to it (1216 ns against
-617 ns of SENSE at ss_cold). SENSE comes latest at fs_cold, 159 ns after ss_cold at 0.55 V, and
+access adds the read buffers' register clock, Q and the level shifter to it (1124.9 ns in the
+sign-off run above against 617 ns of SENSE at ss_cold). SENSE comes latest at fs_cold, 159 ns after ss_cold at 0.55 V, and
 the specification judges read access at ss_cold alone.
 
 ![SENSE time against VDD](plot_sense_vdd.png)
@@ -248,7 +267,8 @@ VDD, is at ff and 70 C with VDD at 0.55 V, a crossing that the sign-off does not
 parameter, codes 1 to 7 at tt (0.6 V, 27 C), which also prints VGND at SENSE. VGND, the source
 of each read buffer's first stage, falls from 279 mV at code 1 to 165, 43, 8.4, 7.4, 0.1 and
 0 mV at code 7. At codes 1 and 2 the zero reads as a one (crosses in the plot); on the whole
-core the window bench finds four adjacent good codes at tt (trim_window). The high bitline
+core the window bench found four adjacent good codes at tt on those cells (five in the
+sign-off run above, trim_window). The high bitline
 stays between 595 and 606 mV; the low bitline moves between 197 and 250 mV with the SENSE
 instant (78 to 86 ns after CLK rise) rather than with the code. The read buffer's trip itself was not measured: it would need a
 sweep of RBL against each VGND level.
@@ -264,8 +284,8 @@ sweep of RBL against each VGND level.
 **Standby against temperature.** `signoff sim signoff/sram.toml standby --corner ff_hot --at
 temp=0,27,70`, at ff and 0.65 V, the specification's standby conditions but for temperature.
 From VDD the macro draws 0.020 uA at 0 C, 0.068 uA at 27 C and 0.602 uA at 70 C; with the level
-shifters' VDDD current, 0.023, 0.071 and 0.607 uA. The 70 C figures equal the sign-off run's
-standby rows. The current grows about thirtyfold from 0 to 70 C; at 70 C the cells'
+shifters' VDDD current, 0.023, 0.071 and 0.607 uA. The 70 C figures equalled the standby rows of
+ce2d03c's sign-off run (0.570 and 0.575 uA in the run above). The current grows about thirtyfold from 0 to 70 C; at 70 C the cells'
 pfet_01v8_lvt pull-ups account for about 0.45 uA by their device figure (cells/bitcell.spice), and at fs,
 0.55 V, 70 C the total reaches 2.02 uA (Crossings, above).
 

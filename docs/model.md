@@ -30,19 +30,21 @@ two ngspice runs at a time.
 
 ## Figures
 
-From `signoff sim signoff/sram.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_cold`,
-schematic blocks with the drawn column extracted. Access in ns, rise (a read of 1) and fall
-(a read of 0); swing in % of VDD at SENSE.
+From the model bench in the clean-clone sign-off run of 55b74b0 (2026-12-23), schematic blocks
+with the drawn column extracted. Access in ns, rise (a read of 1) and fall (a read of 0); swing
+in % of VDD at SENSE. The capture and level shifter are measured on the stages deck, whose
+SENSE comes from the timing block (docs/failures.md entry 55), so the row checks the model's
+equations for the timing line, the bitlines, VGND and the trip.
 
 | Corner | Slice rise | Slice fall | Model rise | Model fall | Error % | Swing | Window (codes) | 128 cells: swing, access, window |
 |---|---|---|---|---|---|---|---|---|
-| tt | 131.0 | 140.5 | 121.6 | 131.5 | 7.2 | 55.2 | 7 (1 to 7) | 49.7, 192, 0 |
-| ss_cold | 1071.5 | 1123.1 | 1011.6 | 1081.6 | 5.6 | 60.7 | 7 (1 to 7) | 53.3, 1611, 7 |
-| ff_hot | 44.6 | 44.6 | 39.5 | 43.5 | 11.4 | 67.1 | 7 (1 to 7) | 52.2, 57, 7 |
-| sf_cold | 959.7 | 1251.7 | 936.6 | 1206.5 | 3.6 | 100.0 | 7 (1 to 7) | 91.6, 1271, 7 |
-| fs_cold | 1096.0 | 990.5 | 1074.5 | 960.1 | 3.1 | 62.6 | 6 (2 to 7) | 59.0, 1948, 7 |
+| tt | 131.0 | 121.4 | 126.7 | 117.4 | 3.3 | 56.2 | 7 (1 to 7) | 50.4, 188, 0 |
+| ss_cold | 1033.4 | 955.5 | 1004.7 | 926.5 | 3.0 | 60.3 | 7 (1 to 7) | 53.1, 1533, 7 |
+| ff_hot | 44.3 | 41.2 | 43.9 | 40.9 | 1.0 | 65.9 | 7 (1 to 7) | 51.7, 57, 7 |
+| sf_cold | 932.1 | 921.7 | 923.8 | 913.6 | 0.9 | 100.0 | 7 (1 to 7) | 88.7, 988, 7 |
+| fs_cold | 1048.5 | 928.3 | 1040.3 | 910.4 | 1.9 | 62.5 | 6 (2 to 7) | 59.0, 1915, 7 |
 
-The model is fast at every corner: its timing line, from the DC current against the ramp
+The model is still fast at every corner, by 0.3 to 29 ns: its timing line, from the DC current against the ramp
 capacitance, falls 10 to 15% sooner than on the blocks (docs/failures.md entry 40). Its trim
 window is wider than the window bench's 4 or 5 codes, since its trip is the read buffer's DC
 transfer (entry 43, signoff/pending model_trip). With 128 cells the timing line grows with the
@@ -52,7 +54,9 @@ the longer evaluation takes VGND at every code from 1, and code 0 fails the zero
 both ways there.
 
 The planted fault tests/faults/tdd_load.patch (0.15 pF on the SENSE detector's node, which the
-timing-line equation does not see) takes model_agreement to 26.0% at tt, 27.1% at ss_cold and
+timing-line equation does not see) takes model_agreement to 22.6% at tt on the present cells
+(development run; the sign-off run's fault check caught it too). On the cells before entries
+53 to 55 it gave 26.0% at tt, 27.1% at ss_cold and
 18.1% at ff_hot (9.4 at sf_cold, 11.2 at fs_cold): slice 181 and 191 ns against the model's 134
 and 144 ns at tt. At 0.5 pF it gave 41% at tt, but the slice's read at ss_cold no longer ended
 within the half period, so the bench stopped there. Both are development runs with the patch
