@@ -28,8 +28,9 @@ XMN2 o2 o1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.8 as=0.1218 ad=0.1218 
 * pfet_01v8_lvt from VDD, on while they rest, so they leak nothing in standby. At 0.84/0.5 the
 * register clock is back low 519 ns after the precharge starts at ss_cold and 388 at sf_cold, a
 * margin of 3.7 and 5.0 on the 1.94 us precharge phase (0.42/1: 1256 and 1937 ns, 1.5 and 1.0;
-* read slice). The gate area is that of 0.42/1, so SENSE, c2 and c4 carry the same load and
-* the clock's rise after SENSE is unchanged (26.4 ns at tt, 26.2 before, 2 ns steps).
+* read slice); on the whole core the timing bench gives 2.14 at ss_cold and 4.30 at sf_cold.
+* The gate area is that of 0.42/1, so SENSE, c2 and c4 carry the same load and the clock's rise
+* after SENSE is kept (26.4 ns at tt against 25.6 before, read slice, 2 ns steps).
 XCI1N c1 SENSE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 XCI1P c1 SENSE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XCI2N c2 c1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -61,7 +61,8 @@ Design review of the plan
      - the macro bench prints CLK to WLEN, WLEN to SENSE and SENSE to Q of its marked read
        (stretch rows at the plan's budgets) and the lowest read bitline or VGND at the next CLK
        rise (own row precharge_restore, at least 90% of VDD): 99.99% at sf_cold, 99.96% at tt;
-       SENSE to Q is 693 ns at sf_cold against the plan's 150 (development runs of 7d9ec4b)
+       SENSE to Q is 693 ns at sf_cold against the plan's 150; 98.85% at ff_hot is the least
+       (clean-clone run of 55b74b0)
    * - R10
      - MP10 left out moves the bitline 2 to 9%, 40% row still passes
      - swing bench prints level_shift_pct (own row level_shift, met: under 0.01% of VDD); fault tests/faults/no_mp10.patch aimed at it
@@ -237,4 +238,4 @@ otherwise.
      - medium
      - those pull-ups at 0.84/0.5, the same gate area, so the clock's rise after SENSE is kept;
        own row ck_return, at least 2 (failures 53)
-     - timing bench: 2.14 at ss_cold and 4.30 at sf_cold (development runs of 7d9ec4b)
+     - closed: timing bench 2.14 at ss_cold, the least of the five corners (clean-clone run of 55b74b0)

@@ -659,6 +659,11 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   of 1 at 1057 ns and of 0 at 977 (1077 and 1137 before). The capture margin is kept (entry 53).
   The unit level-shifter bench's stand-in follows the new driver: 29.6 fJ a rising flip and
   25.6 a falling one at tt.
+- Figures with entries 53 and 54 together (development runs of 7d9ec4b, then the clean-clone
+  run of 55b74b0 with the same figures): macro at tt 0 errors and 2.23 pJ (1.70 from VDD, 0.53
+  from the shifters; 3.57 before), at ss_cold 1124.9 ns (1216 before), at sf_cold 0 errors
+  after writes; window bench 5 codes at tt and ff_hot, 4 at ss_cold, sf_cold and fs_cold; wake
+  0 errors at ss_cold and ff_hot; ck_return 2.14 at ss_cold and 4.30 at sf_cold.
 - Run: as entry 53.
 
 ## 55. The model's capture stage, with SENSE's own edge
