@@ -46,7 +46,7 @@ macro: deps rtl generated layout
 	$(SIGNOFF) sim -j 1 signoff/sram.toml macro --corner tt
 
 test-py: deps
-	$(PYTHON) -m pytest -q tests char/test_tables.py
+	$(PYTHON) -m pytest -q tests char/test_tables.py char/test_readport.py
 
 signoff-run: rtl layout
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$c || status=1; done; exit $$status
