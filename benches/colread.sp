@@ -29,10 +29,10 @@ XISEL 0 sel vdd 0 benchinv
 XIVG vdd vgnd vdd 0 benchinv wn=2
 XIPK vdd park vdd 0 benchinv
 XISN vdd sense vdd 0 benchinv
-XWL sel wlenr 0 rwl15 wwl15 rvdd vdd 0 wldrv
+XWL sel wlenr 0 rwl15 wwlb15 rvdd vdd vddd 0 wldrv
 
 * the column: row 15, farthest from the read buffer, reads a 1; the others hold 0
-XCOL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl15
+XCOL 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl15 vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd vddd wwlb15
 + vdd vdd rbl pre_n park vgnd sense q qb rvdd vdd 0 column
 XOFF rbl rvdd 0 vdd 0 offcells
 XL q qb out vdd vddd 0 lvlup

@@ -8,8 +8,8 @@ select, TRIM), timing, dummyrow, one wldrv, both replicas with the VGND decap, a
 with their off ports, write drivers and level shifters. Column A's cell in row 0 holds a 1 (its
 bitline discharges), column B's a 0 (its bitline stays up). The deck holds two copies of the
 slice: in copy n0 the other 63 cells of each bitline (15 in the column, 48 off ports) hold 0, in
-copy n1 they hold 1. Rows 1 to 15 of the columns are idle: their wordlines sit at VSS, as their
-drivers hold them. VGND carries the two columns' stage-1 buffers only (the window bench loads it
+copy n1 they hold 1. Rows 1 to 15 of the columns are idle: their read wordlines sit at VSS and
+their write wordlines WWLB at VDDD, as their drivers hold them. VGND carries the two columns' stage-1 buffers only (the window bench loads it
 with all 16).
 """
 
@@ -45,19 +45,19 @@ XLT0 TRIM0 pre_n ltrim0 ltrim0_n VDD VSS inlatch
 XLT1 TRIM1 pre_n ltrim1 ltrim1_n VDD VSS inlatch
 XLT2 TRIM2 pre_n ltrim2 ltrim2_n VDD VSS inlatch
 XTM CLK SLEEP lre lwe pre_n rwld tbl pre_n wlenr wlenw sense park rvdd VDD VSS timing
-XWL0 lsel wlenr wlenw rwl0 wwl0 rvdd VDD VSS wldrv
-XDR wlenr wlenw rwld rvdd VDD VSS dummyrow
-XRPT rwld pre_n park ltrim2 ltrim1 ltrim0 rvdd vgnd VDD VSS replica scale=4
+XWL0 lsel wlenr wlenw rwl0 wwlb0 rvdd VDD VDDD VSS wldrv
+XDR wlenr wlenw rwld rvdd VDD VDDD VSS dummyrow
+XRPT rwld pre_n park ltrim2 ltrim1 ltrim0 rvdd vgnd VDD VSS replica scale=2
 XRPS0 rwld pre_n park VSS VDD VSS rvdd tbl VDD VSS replica scale=1 pitches=84
 XRPS1 rwld pre_n park VSS VDD VSS rvdd tbl VDD VSS replica scale=1 pitches=84
 XRPS2 rwld pre_n park VSS VDD VSS rvdd tbl VDD VSS replica scale=1 pitches=84
 XRPS3 rwld pre_n park VSS VDD VSS rvdd tbl VDD VSS replica scale=1 pitches=84
-XCVG vgnd VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+XCVG vgnd VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 XCA rwl0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ wwl0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ wwlb0 VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD
 + wbla wblba rbla pre_n park vgnd sense cqa cqab rvdd VDD VSS column
 XCB rwl0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ wwl0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ wwlb0 VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD VDDD
 + wblb wblbb rblb pre_n park vgnd sense cqb cqbb rvdd VDD VSS column
 XOA rbla rvdd NB VDD VSS offcells
 XOB rblb rvdd NB VDD VSS offcells
@@ -115,6 +115,7 @@ def ic_lines():
 CONTROL = """
 .control
 save p_clk xn0.sense xn1.sense xn0.rbla xn0.rblb xn1.rbla xn1.rblb uqa0 uqb0 uqa1 uqb1
++ xn0.xca.xc0_q xn1.xca.xc0_q
 tran 10n 5u 0 20n
 let half = vddc/2
 let halfd = vdddc/2
@@ -131,6 +132,9 @@ meas tran qa0 find v(uqa0) at=3.99u
 meas tran qb0 find v(uqb0) at=3.99u
 meas tran qa1 find v(uqa1) at=3.99u
 meas tran qb1 find v(uqb1) at=3.99u
+* the reading cell's q through the read (design review W2): its dip below VDD
+meas tran qmin0 min v(xn0.xca.xc0_q) from=t_clk to=3.9u
+meas tran qmin1 min v(xn1.xca.xc0_q) from=t_clk to=3.9u
 let v_high = vh0
 if vh1 < vh0
   let v_high = vh1
@@ -150,8 +154,12 @@ let sense_ns = 1e9*(t_s0 - t_clk)
 if t_s1 > t_s0
   let sense_ns = 1e9*(t_s1 - t_clk)
 end
+let q_dip_mv = 1000*(vddc - qmin0)
+if qmin1 < qmin0
+  let q_dip_mv = 1000*(vddc - qmin1)
+end
 let slice_errors = (qa0 lt halfd) + (qb0 gt halfd) + (qa1 lt halfd) + (qb1 gt halfd)
-print swing_pct v_high v_low level_shift_pct sense_ns slice_errors vh0 vh1 vl0 vl1
+print swing_pct v_high v_low level_shift_pct sense_ns slice_errors q_dip_mv vh0 vh1 vl0 vl1
 .endc
 .end
 """

@@ -33,9 +33,9 @@ SEQUENCE = [
 WINDOW_PERIODS = 2
 WINDOW_GUARD_NS = 10.0
 
-# read ports of the core: 16 columns of 16 cells and 48 off cells, the timing replica's 64 and
-# the trim replica's 67 (four reading ports at scale 4 and 63 idle)
-CORE_PORTS = 16 * 64 + 64 + 67
+# read ports of the core: 16 columns of 16 cells and 48 off cells, the four timing replicas' 64
+# each and the trim replica's 65 (two reading ports at scale 2 and 63 idle)
+CORE_PORTS = 16 * 64 + 4 * 64 + 65
 # ports in the side sample: two offcells blocks of 48, one holding 0 and one holding 1
 SAMPLE_PORTS = 96
 

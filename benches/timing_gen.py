@@ -59,8 +59,8 @@ def control(seq, period_ns=PERIOD_NS):
     """The .control block: the transient and every measure, in ngspice."""
     acc = accesses(seq)
     t_end = stop_ns(seq, period_ns)
-    used = sorted({f"{'w' if kind == 'w' else 'r'}wl{row}" for _, kind, row, _ in acc})
-    wwl = [f"xcore.wwl{r}" for r in range(ROWS)]
+    used = sorted({f"{'wwlb' if kind == 'w' else 'rwl'}{row}" for _, kind, row, _ in acc})
+    wwl = [f"xcore.wwlb{r}" for r in range(ROWS)]
     saves = (["p_clk", "xcore.pre_n", "xcore.wlenr", "xcore.wlenw", "xcore.sense", "xcore.rwld",
               "xcore.tbl", "xcore.xtm.tdet", "xcore.xtm.rwldn", "xcore.xcol0.xrb_ck"]
              + [f"xcore.{w}" for w in used if w.startswith("r")] + wwl
@@ -141,13 +141,16 @@ def control(seq, period_ns=PERIOD_NS):
     w("")
 
     # overlap as a waveform product
-    w("* Overlap: the precharge PMOS conducts while PRE_N is below 90% of VDD, a port is open while")
-    w("* its wordline is above 10%. Each condition is a 0/1 waveform on the simulator's time points;")
+    w("* Overlap: the precharge PMOS conducts while PRE_N is below 90% of VDD, a read port is open")
+    w("* while its wordline is above 10%, a write port while its WWLB is below 90% of VDD (its")
+    w("* access PMOS then has a tenth of VDD of gate drive from the bitline). Each condition is a")
+    w("* 0/1 waveform on the simulator's time points;")
     w("* their product integrated over the run is the time both hold. It is exactly 0 when no time")
     w("* point has both, and resolves an overlap to about one step (1 ns at most), so the gaps")
     w("* below, from interpolated crossings, back it up.")
     w("let pre_on = v(xcore.pre_n) lt high90")
-    ports = [f"(v(xcore.{x}) gt low10)" for x in used + ["rwld"]]
+    ports = [f"(v(xcore.{x}) lt high90)" if x.startswith("wwlb") else f"(v(xcore.{x}) gt low10)"
+             for x in used + ["rwld"]]
     w("let port_on = " + " or ".join(ports))
     w("let both_on = pre_on and port_on")
     w(f"meas tran overlap_s integ both_on from={T0_NS:.0f}n to={t_end:.0f}n")
@@ -156,15 +159,18 @@ def control(seq, period_ns=PERIOD_NS):
 
     # gaps from crossings, each access on its own wordline and RWLD
     w("* Gaps from crossings: PRE_N falling below 90% after the access's wordline and RWLD are")
-    w("* below 10%, and the wordline and RWLD rising above 10% after PRE_N is above 90%.")
-    w("* Negative is an overlap.")
+    w("* off, and the wordline and RWLD turning on after PRE_N is above 90% (a read wordline and")
+    w("* RWLD at 10% of VDD, a write wordline WWLB at 90% of VDD). Negative is an overlap.")
     for k, kind, row, _ in acc:
         t_rise = cycle_rise_ns(k, period_ns)
-        wl = f"{'w' if kind == 'w' else 'r'}wl{row}"
+        if kind == "w":
+            wl, level, on, off = f"wwlb{row}", "high90", "fall", "rise"
+        else:
+            wl, level, on, off = f"rwl{row}", "low10", "rise", "fall"
         w(f"meas tran tprer{k} when v(xcore.pre_n)=$&high90 rise=1 td={t_rise:.0f}n")
-        w(f"meas tran twlr{k} when v(xcore.{wl})=$&low10 rise=1 td={t_rise:.0f}n")
+        w(f"meas tran twlr{k} when v(xcore.{wl})=$&{level} {on}=1 td={t_rise:.0f}n")
         w(f"meas tran tdwr{k} when v(xcore.rwld)=$&low10 rise=1 td={t_rise:.0f}n")
-        w(f"meas tran twlf{k} when v(xcore.{wl})=$&low10 fall=1 td={t_rise:.0f}n")
+        w(f"meas tran twlf{k} when v(xcore.{wl})=$&{level} {off}=1 td={t_rise:.0f}n")
         w(f"meas tran tdwf{k} when v(xcore.rwld)=$&low10 fall=1 td={t_rise:.0f}n")
         w(f"meas tran tpref{k} when v(xcore.pre_n)=$&high90 fall=1 td={t_rise:.0f}n")
         w(f"let tup{k} = (twlr{k} + tdwr{k} - abs(twlr{k} - tdwr{k}))/2")
@@ -179,14 +185,14 @@ def control(seq, period_ns=PERIOD_NS):
     w("")
 
     # unselected write wordlines
-    w("* Peak of every write wordline outside the cycles that write its row (CLK rise to the next")
-    w("* CLK rise), in % of VDD")
-    w("let wwl_peak = 0")
+    w("* Lowest level of every write wordline WWLB outside the cycles that write its row (CLK")
+    w("* rise to the next CLK rise), in % of VDD: above 100 its access devices see no gate drive")
+    w("let wwlb_low = vdddc")
     for r, spans in unselected_windows(seq, period_ns).items():
         for j, (t_a, t_b) in enumerate(spans):
-            w(f"meas tran wpk{r}_{j} max v(xcore.wwl{r}) from={t_a:.0f}n to={t_b:.0f}n")
-            w(f"let wwl_peak = (wwl_peak + wpk{r}_{j} + abs(wwl_peak - wpk{r}_{j}))/2")
-    w("let wwl_peak_pct = 100*wwl_peak/vddc")
+            w(f"meas tran wlo{r}_{j} min v(xcore.wwlb{r}) from={t_a:.0f}n to={t_b:.0f}n")
+            w(f"let wwlb_low = (wwlb_low + wlo{r}_{j} - abs(wwlb_low - wlo{r}_{j}))/2")
+    w("let wwlb_low_pct = 100*wwlb_low/vddc")
     w("")
 
     # read-back
@@ -209,7 +215,7 @@ def control(seq, period_ns=PERIOD_NS):
             w(f"print sense{k}_ns")
     for name, value in [("clk_wlen_ns", "wlen_worst"), ("overlap_ns", "overlap_sum"),
                         ("pre_wl_gap_ns", "fall_gap_min"), ("pre_wl_rise_gap_ns", "rise_gap_min"),
-                        ("wwl_peak_unsel_pct", "wwl_peak_pct"), ("timing_errors", "error_count"),
+                        ("wwlb_low_unsel_pct", "wwlb_low_pct"), ("timing_errors", "error_count"),
                         ("sense_ns", "sense_worst"), ("sense_trip_pct", "sense_trip_worst"),
                         ("rwld_trip_pct", "rwld_trip_worst"), ("ck_return_margin", "ck_margin_min")]:
         w(f"let {name} = {value} + all_measured")

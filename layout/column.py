@@ -292,380 +292,436 @@ def lvt_implant(cell, strips):
 
 
 # ---- bitcell -----------------------------------------------------------------------------------
-def access_fingers():
-    """Number and width of the write access device's fingers: as many as keep each finger no
-    wider than the NMOS row's other devices, so the cell stays short along the bitlines.
-    The fingers are entered in DEV as XMAQ.f0, XMAQ.f1, ...; LVS merges them back into one."""
-    cap = max(max(DEV[n]["w"] for n in ("XMNQ", "XMR1", "XMR2", "XMR3")), 0.42)
-    w = DEV["XMAQ"]["w"]
-    if (DEV["XMAQB"]["w"], DEV["XMAQB"]["l"]) != (w, DEV["XMAQ"]["l"]):
-        sys.exit("bitcell: XMAQ and XMAQB differ; the generator draws them as mirror images")
-    n = max(1, -int(-(w / cap - 1e-9) // 1))
-    while abs(q5(w / n) * n - w) > 1e-6 or q5(w / n) < 0.42:
-        if q5(w / n) < 0.42 or n > 16:
-            sys.exit(f"bitcell: XMAQ w={w} does not split into fingers on the 5 nm grid")
-        n += 1
-    for name in ("XMAQ", "XMAQB"):
-        for k in range(n):
-            DEV[f"{name}.f{k}"] = dict(DEV[name], w=q5(w / n))
-    return n
+# The read stack stands in its own column on the cell's left, channel along the bitline: its W
+# runs along the wordline and sets the cell's width, its three L set the column's height. Its
+# drain (RBL) lies on the cell's VDD edge, where the mirrored neighbour shares it. The latch
+# keeps the usual two rows beside it: pull-downs over the p-tap, access devices and pull-ups in
+# one n-well under the n-tap, with MP10 between the two.
+BITCELL = ["XMR1", "XMR3", "XMR2", "XMP10", "XMNQ", "XMNQB", "XMPQ", "XMPQB", "XMAQ", "XMAQB"]
+# drain or source, gate, source or drain, and the kind, as drawn
+BITCELL_NETS = {
+    "XMR1": ("RBL", "RWL", "a", "n"), "XMR3": ("a", "RWL", "b", "n"),
+    "XMR2": ("b", "q", "VSS", "n"), "XMP10": ("a", "RWL", "RVDD", "p"),
+    "XMNQ": ("q", "qb", "VSS", "n"), "XMNQB": ("qb", "q", "VSS", "n"),
+    "XMPQ": ("q", "qb", "VDD", "p"), "XMPQB": ("qb", "q", "VDD", "p"),
+    "XMAQ": ("WBL", "WWLB", "q", "p"), "XMAQB": ("WBLB", "WWLB", "qb", "p"),
+}
+STRAP = 0.3            # VSS and VDD straps, either side of the latch's supply column
+IMP_EDGE = CT / 2 + DIFF_END + IMP_ENC   # implant bands either side of the VDD edge
+LVT_SD = 0.415         # lvt gate to a standard gate along their diffusion (Magic's lvtn.3b)
+
+
+def check_bitcell():
+    """The drawing wires the cell as BITCELL_NETS says; a netlist that differs is refused."""
+    for name, (d, g, s, kind) in BITCELL_NETS.items():
+        dev = DEV[name]
+        nd, ng, ns = dev["nets"][:3]
+        if ng != g or {nd, ns} != {d, s} or is_p(name) != (kind == "p"):
+            sys.exit(f"bitcell: {name} is {dev['nets']} {dev['model']}; the drawing expects "
+                     f"{d} {g} {s} on a {kind}fet")
+    for a, b in (("XMAQ", "XMAQB"), ("XMPQ", "XMPQB"), ("XMNQ", "XMNQB")):
+        if (DEV[a]["w"], DEV[a]["l"], DEV[a]["model"]) != \
+                (DEV[b]["w"], DEV[b]["l"], DEV[b]["model"]):
+            sys.exit(f"bitcell: {a} and {b} differ; the generator draws them as mirror images")
+    if len({DEV[n]["w"] for n in ("XMR1", "XMR2", "XMR3")}) > 1 or \
+            len({is_lvt(n) for n in ("XMR1", "XMR2", "XMR3")}) > 1:
+        sys.exit("bitcell: the read stack's devices differ in W or threshold; the generator "
+                 "draws them on one strip")
 
 
 def bitcell_plan():
-    """x of every contact and gate column, and y of every row, from the device sizes."""
-    L = {n: DEV[n]["l"] for n in DEV}
-    p = {}
-    wide = 2 * (LI_ENC + CT / 2 + LI_SP + CT / 2)   # poly-contact li pad beside an li column
+    """x and y of every contact, gate and edge, from the device sizes."""
+    check_bitcell()
+    L = {n: DEV[n]["l"] for n in BITCELL}
+    W = {n: DEV[n]["w"] for n in BITCELL}
     step = CT / 2 + CT_GATE                          # contact centre to gate edge
-    # read stack, RBL on the left
-    p["rbl"] = 0.0
-    p["r1"] = p["rbl"] + step + L["XMR1"] / 2
-    p["a"] = p["r1"] + wide / 2                      # RWL's pad (x r1) and q's pad (x r2) beside a
-    p["r2"] = p["a"] + wide / 2
-    p["r3"] = p["r2"] + L["XMR2"] / 2 + POLY_SP + L["XMR3"] / 2
-    p["vss_r"] = p["r3"] + L["XMR3"] / 2 + step
-    # latch with its write access
-    # access fingers from the outside in, nodes alternating WBL and q, the last q shared
-    # with the pull-down; with an even count the strip starts on a q
-    nf = access_fingers()
-    la = L["XMAQ"]
-    x = p["vss_r"] + 2 * (CT / 2 + DIFF_END) + DIFF_SP
-    nodes, gates = [], []
-    for k in range(nf):
-        nodes.append((x, "wbl" if (nf - k) % 2 else "q"))
-        gates.append(x + step + la / 2)
-        x = gates[-1] + la / 2 + step
-    lp = max(L["XMNQ"], L["XMPQ"])
-    p["aq"] = gates[-1] if nf == 1 else gates[1]     # the finger with WWL's contact
-    p["wbl"] = next(xn for xn, kind in nodes if kind == "wbl")     # the bitline's contact
-    p["q"] = gates[-1] + max(la / 2 + step, wide / 2)
-    p["g1"] = max(p["q"] + max(wide / 2, lp / 2 + step),
-                  p["aq"] + L["XMAQ"] / 2 + 2 * LVT_ENC + lp / 2)
-    # the two latch gates' poly pads sit on different tracks but nearly touch in y
-    p["vss"] = p["g1"] + max(lp / 2 + step, (CT + 2 * PC_ENC + POLY_SP) / 2)
-    p["g2"] = 2 * p["vss"] - p["g1"]
-    p["qb"] = p["g2"] + max(wide / 2, lp / 2 + step)
-    p["aqb"] = p["qb"] + (p["q"] - p["aq"])
-    p["wblb"] = p["qb"] + (p["q"] - p["wbl"])
-    # the rest of the access strips, left and right
-    p["nodes_l"] = [(q5(xn), kind) for xn, kind in nodes]
-    p["gates_l"] = [q5(xg) for xg in gates]
-    p["nodes_r"] = [(q5(p["qb"] + p["q"] - xn), kind + "b") for xn, kind in nodes]
-    p["gates_r"] = [q5(p["qb"] + p["q"] - xg) for xg in gates]
-    # bitline tracks (met2) and the cell's edges
-    # RBL runs straight over its contacts; RVDD beside the read stack, clear of RWL's via
-    p["rbl_m2"] = p["rbl"]
-    p["rvdd_m2"] = p["a"] + 0.3
-    p["left"] = p["rbl"] - CT / 2 - DIFF_END - NW_ENC
-    p["right"] = p["nodes_r"][0][0] + CT / 2 + DIFF_END + DIFF_SP / 2
-    # rows
-    wn = max(DEV[n + ".f0" if n in ("XMAQ", "XMAQB") else n]["w"] for n in BITCELL_N)
-    wp = max(DEV[n]["w"] for n in DEV if n in BITCELL_P)
+    wide = 2 * (LI_ENC + CT / 2 + LI_SP + CT / 2)    # a poly pad beside an li column
+    p = {}
+    # latch rows: pull-downs, two poly-contact tracks, access devices and pull-ups
+    wn = W["XMNQ"]
+    wp = max(W["XMAQ"], W["XMPQ"])
     p["yn"] = TAP_HALF + DIFF_SP
     p["yn_top"] = p["yn"] + wn
-    p["t1"] = p["yn_top"] + PC_DIFF + CT / 2          # poly contacts, lower track (q)
-    p["t2"] = p["t1"] + CT + LI_SP                     # upper track (qb, wordlines)
-    p["yp"] = p["t2"] + CT / 2 + PC_PDIFF
-    p["yp"] = max(p["yp"], p["yn_top"] + NW_NDIFF + NW_ENC)
-    p["yp_top"] = p["yp"] + wp
-    p["h"] = p["yp_top"] + DIFF_SP + TAP_HALF
-    p["ywwl"] = p["yn"] + 0.2
-    return {k: v if isinstance(v, list) else q5(v) for k, v in p.items()}
+    p["t1"] = p["yn_top"] + PC_DIFF + CT / 2
+    p["t2"] = p["t1"] + CT + LI_SP
+    p["yp"] = max(p["t2"] + CT / 2 + PC_PDIFF, p["yn_top"] + NW_NDIFF + NW_ENC)
+    h_latch = p["yp"] + wp + DIFF_SP + TAP_HALF
+    # read column, bottom up: VSS contacts, MR2, b, MR3, a, MR1, RBL on the top edge
+    y_vss = p["yn"] + DIFF_END + CT / 2
+    pad_y = CT + 2 * PC_ENC2
+    b_gap = POLY_SP + max(0.0, (pad_y - L["XMR2"]) / 2)    # MR2's contact pad may overhang it
+    h_read = y_vss + step + L["XMR2"] + b_gap + L["XMR3"] + 2 * step + L["XMR1"] + step
+    h = max(h_latch, h_read)
+    p["h"] = h
+    p["y_vss_r"] = y_vss
+    p["r1"] = (h - step - L["XMR1"], h - step)
+    p["ya"] = p["r1"][0] - step
+    p["r2"] = (y_vss + step, y_vss + step + L["XMR2"])
+    # MP10 under the latch's well, its gate on MR3's line, node a above it: a short stack
+    # leaves MR3 lower, under a longer node a, so that MP10 clears the n-tap
+    y10_max = h - TAP_HALF - DIFF_SP - CT / 2 - DIFF_END - step - L["XMP10"] / 2
+    r3_top = min(p["ya"] - step, y10_max + L["XMR3"] / 2)
+    p["r3"] = (r3_top - L["XMR3"], r3_top)
+    if p["r3"][0] - p["r2"][1] < b_gap - 1e-9:
+        sys.exit("bitcell: MP10 does not fit beside the read stack")
+    y10 = (p["r3"][0] + p["r3"][1]) / 2
+    p["y10a"] = y10 + L["XMP10"] / 2 + step
+    p["y10r"] = y10 - L["XMP10"] / 2 - step
+    p["mp10_y"] = (p["y10r"] - CT / 2 - DIFF_END, p["y10a"] + CT / 2 + DIFF_END)
+    # The latch's well starts over its PMOS row; MP10's own well reaches lower where it has to,
+    # beside the pull-downs, which it must clear sideways (checked once x is known)
+    p["nw_bot"] = p["yp"] - NW_ENC
+    p["nw10_bot"] = min(p["yp"], p["mp10_y"][0]) - NW_ENC
+    if p["nw_bot"] < p["yn_top"] + NW_NDIFF:
+        sys.exit("bitcell: the latch's well does not clear the pull-downs")
+    if p["mp10_y"][1] > h - TAP_HALF - DIFF_SP:
+        sys.exit("bitcell: MP10 sits too high for the n-tap")
+    # psdm reaches down to MP10, at least its own width
+    p["psdm_bot"] = min(p["mp10_y"][0] - IMP_ENC, p["yp"] - IMP_ENC - 0.38)
+    # RWL's contact on a poly bar left of the read column, its wordline clear of WWLB's
+    p["y_rwl"] = max(p["ya"], p["t2"] + M3_W + 0.3)
+    if p["y_rwl"] > min(p["r1"][1] - pad_y / 2, h - (M3_W + 0.3) / 2):
+        sys.exit("bitcell: no room for RWL's contact on its bar")
+
+    # x: read column, MP10, latch
+    wr = W["XMR1"]
+    # poly contact to the next cell's psdm, n-well spacing, and the park device under RBL
+    park = wide / 2 + DEV["XMPARK"]["l"] / 2 + step + CT / 2 + DIFF_END + DIFF_SP / 2
+    margin = max(0.47, 1.27 - NW_NDIFF - wr, park - wr / 2)
+    p["left"] = 0.0
+    p["xl"] = margin
+    p["xr"] = margin + wr
+    p["rbl"] = margin + wr / 2
+    p["rwl_x"] = p["xl"] - PC_DIFF - CT / 2
+    p["bar"] = (p["rwl_x"] - CT / 2 - PC_ENC, p["rwl_x"] + CT / 2 + PC_ENC)
+    p["q2_x"] = p["xr"] + PC_DIFF + CT / 2
+    p["a_x"] = p["xr"] - DIFF_END - CT / 2
+    p["x_split"] = p["xr"] + NW_NDIFF                # n-well's and psdm's left edge
+    p["xm"] = p["x_split"] + NW_ENC
+    p["x10"] = p["xm"] + W["XMP10"] / 2
+    la, lq, lp = L["XMAQ"], L["XMPQ"], max(L["XMNQ"], L["XMPQ"])
+    x = p["xm"] + W["XMP10"] + DIFF_SP
+    p["wbl"] = x + DIFF_END + CT / 2
+    p["aq"] = p["wbl"] + step + la / 2
+    p["q"] = p["aq"] + max(la / 2 + step, wide / 2)
+    g1 = p["q"] + max(wide / 2, lp / 2 + step)
+    if is_lvt("XMAQ") != is_lvt("XMPQ"):
+        g1 = max(g1, p["aq"] + la / 2 + LVT_SD + lq / 2)
+    p["g1"] = g1
+    p["vss"] = g1 + max(lp / 2 + step, (CT + 2 * PC_ENC + POLY_SP) / 2)
+    for name, src in (("g2", "g1"), ("qb", "q"), ("aqb", "aq"), ("wblb", "wbl")):
+        p[name] = 2 * p["vss"] - p[src]
+    p["right"] = p["wblb"] + CT / 2 + DIFF_END + NW_ENC
+    p["x10_edge"] = max(p["xm"] + W["XMP10"] + NW_ENC, p["x_split"] + 0.84)   # MP10's well
+    if p["nw10_bot"] < p["yn_top"] + NW_NDIFF and \
+            p["q"] - CT / 2 - DIFF_END - p["x10_edge"] < NW_NDIFF - 1e-9:
+        sys.exit("bitcell: MP10's well does not clear the pull-downs")
+    # WWLB's via stacks, clear of the write bitlines
+    clear = M2_W / 2 + 0.14 + M2_PAD / 2
+    p["wwl_l"] = max(p["aq"], p["wbl"] + clear)
+    p["wwl_r"] = min(p["aqb"], p["wblb"] - clear)
+    p["vss_strap"] = p["vss"] - STRAP
+    p["vdd_strap"] = p["vss"] + STRAP
+    return {k: v if isinstance(v, (list, tuple)) else q5(v) for k, v in p.items()}
 
 
-BITCELL_N = ["XMNQ", "XMNQB", "XMAQ", "XMAQB", "XMR1", "XMR2", "XMR3"]
-BITCELL_P = ["XMPQ", "XMPQB", "XMP10"]
+def tap_contacts(cell, x0, x1, y):
+    n = int((x1 - x0 - 0.24 - CT) / 0.5)
+    for i in range(n + 1):
+        x = x0 + 0.12 + CT / 2 + i * (x1 - x0 - 0.24 - CT) / max(n, 1)
+        box(cell, L_LICON, x, y, CT, CT)
+        box(cell, L_MCON, x, y, CT, CT)
 
 
-def rails(cell, p, x0, x1):
-    """Tap strips, li and met1 rails: VSS on the bottom edge, VDD on the top edge, and wells."""
-    h = p["h"]
-    # taps stop short of the cell's sides, inside the well's enclosure
-    t0, t1 = x0 + TAP_INSET, x1 - TAP_INSET
-    for y in (0.0, h):
-        rect(cell, L_TAP, t0, y - TAP_HALF, t1, y + TAP_HALF)
-        rect(cell, L_LI, x0, y - TAP_HALF, x1, y + TAP_HALF)
-        rect(cell, L_M1, x0, y - 0.145, x1, y + 0.145)
-        n = int((t1 - t0 - 0.24 - CT) / 0.5)
-        for i in range(n + 1):
-            x = t0 + 0.12 + CT / 2 + i * (t1 - t0 - 0.24 - CT) / max(n, 1)
-            box(cell, L_LICON, x, y, CT, CT)
-            box(cell, L_MCON, x, y, CT, CT)
-    # implants: the taps' own, meeting the device rows'
+def contact_row(cell, x0, x1, y):
+    """licons at y between centres x0 and x1, as many as fit at their pitch; returns their x."""
+    pitch = 2 * CT
+    n = max(1, int((x1 - x0) / pitch + 1e-9) + 1)
+    start = q5((x0 + x1) / 2 - (n - 1) * pitch / 2)
+    xs = [start + i * pitch for i in range(n)]
+    for x in xs:
+        box(cell, L_LICON, x, y, CT, CT)
+    return xs
+
+
+def merged_boxes(boxes, gap):
+    """Rectangles (x0, y0, x1, y1), joined into their bounding box where closer than gap."""
+    merged = list(boxes)
+    joined = True
+    while joined:
+        joined = False
+        for i in range(len(merged)):
+            for j in range(i + 1, len(merged)):
+                a, b = merged[i], merged[j]
+                if max(a[0], b[0]) - min(a[2], b[2]) < gap and \
+                        max(a[1], b[1]) - min(a[3], b[3]) < gap:
+                    merged[i] = (min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]),
+                                 max(a[3], b[3]))
+                    del merged[j]
+                    joined = True
+                    break
+            if joined:
+                break
+    return merged
+
+
+def npc(cell, points):
+    """npc around the poly contacts at points, joined where closer than its spacing."""
+    e = CT / 2 + NPC_ENC
+    for r in merged_boxes([(x - e, y - e, x + e, y + e) for x, y in points], 0.27):
+        rect(cell, L_NPC, *r)
+
+
+def frame(cell, p, dummy=False):
+    """Taps, rails, well and implants. VSS on the bottom edge across the cell, VDD on the top
+    edge over the latch; the read column's drain crosses the top edge, so no tap runs there."""
+    h, x0, x1, xs = p["h"], p["left"], p["right"], p["x_split"]
+    xnt = xs + NW_ENC
+    rect(cell, L_TAP, x0 + TAP_INSET, -TAP_HALF, x1 - TAP_INSET, TAP_HALF)
+    rect(cell, L_LI, x0, -TAP_HALF, x1, TAP_HALF)
+    rect(cell, L_M1, x0, -0.145, x1, 0.145)
+    tap_contacts(cell, x0 + TAP_INSET, x1 - TAP_INSET, 0.0)
+    rect(cell, L_TAP, xnt, h - TAP_HALF, x1 - NW_ENC, h + TAP_HALF)
+    rect(cell, L_LI, xnt, h - TAP_HALF, x1, h + TAP_HALF)
+    rect(cell, L_M1, xnt, h - 0.145, x1, h + 0.145)
+    tap_contacts(cell, xnt, x1 - NW_ENC, h)
+    rect(cell, L_NWELL, xs, p["nw_bot"], x1, h + TAP_HALF + NW_ENC)
+    if p["nw10_bot"] < p["nw_bot"]:
+        rect(cell, L_NWELL, xs, p["nw10_bot"], p["x10_edge"], p["nw_bot"])
+    # implants tile the cell: p-tap, read column and pull-downs, PMOS, n-tap; under MP10 the
+    # pull-downs' nsdm stops at MP10's psdm
+    x10p = p["xm"] + DEV["XMP10"]["w"] + IMP_ENC
     rect(cell, L_PSDM, x0, -TAP_HALF - IMP_ENC, x1, p["yn"] - IMP_ENC)
-    rect(cell, L_NSDM, x0, p["yp_top"] + IMP_ENC, x1, h + TAP_HALF + IMP_ENC)
-    # device rows
-    rect(cell, L_NSDM, x0, p["yn"] - IMP_ENC, x1, p["yn_top"] + IMP_ENC)
-    rect(cell, L_PSDM, x0, p["yp"] - IMP_ENC, x1, p["yp_top"] + IMP_ENC)
-    rect(cell, L_NWELL, x0, p["yp"] - NW_ENC, x1, h + TAP_HALF + NW_ENC)
+    rect(cell, L_NSDM, x0, p["yn"] - IMP_ENC, xs, h + IMP_EDGE)
+    n_top = p["yn_top"] + IMP_ENC
+    if p["psdm_bot"] < n_top:
+        rect(cell, L_NSDM, xs, p["yn"] - IMP_ENC, x10p, p["psdm_bot"])
+        rect(cell, L_NSDM, x10p, p["yn"] - IMP_ENC, x1, n_top)
+    else:
+        rect(cell, L_NSDM, xs, p["yn"] - IMP_ENC, x1, n_top)
+    rect(cell, L_PSDM, xs, p["yp"] - IMP_ENC, x1, h - IMP_EDGE)
+    rect(cell, L_PSDM, xs, p["psdm_bot"], x10p, p["yp"] - IMP_ENC)
+    rect(cell, L_NSDM, xs, h - IMP_EDGE, x1, h + IMP_EDGE)
 
 
-def make_bitcell(lib, labels=True):
-    p = bitcell_plan()
-    c = lib.new_cell("bitcell")
-    h = p["h"]
-    x0, x1 = p["left"], p["right"]
-    rails(c, p, x0, x1)
-    yn, yp = p["yn"], p["yp"]
+def draw_bitcell(c, p):
+    """Devices and wiring of one cell."""
+    h, xl, xr = p["h"], p["xl"], p["xr"]
+    yn, yp, t1, t2 = p["yn"], p["yp"], p["t1"], p["t2"]
+    r1, r3, r2 = p["r1"], p["r3"], p["r2"]
+    l10, w10, xm, x10 = DEV["XMP10"]["l"], DEV["XMP10"]["w"], p["xm"], p["x10"]
+    half = CT / 2
+    # read column: RBL | MR1 (RWL) | a | MR3 (RWL) | b | MR2 (q) | VSS from the top edge down
+    rect(c, L_DIFF, xl, yn, xr, h + half + DIFF_END)
+    if is_lvt("XMR1"):
+        rect(c, L_LVTN, xl - LVT_ENC, yn - LVT_ENC, xr + LVT_ENC, h + half + DIFF_END + LVT_ENC)
+    bar0, bar1 = p["bar"]
+    rect(c, L_POLY, bar0, r1[0], xr + ENDCAP, r1[1])                 # MR1
+    rect(c, L_POLY, bar0, r3[0], xr + ENDCAP, r3[1])                 # MR3
+    rect(c, L_POLY, bar0, r3[0], bar1, r1[1])                        # RWL bar
+    y10 = (r3[0] + r3[1]) / 2
+    rect(c, L_POLY, xr, y10 - l10 / 2, xm + w10 + ENDCAP, y10 + l10 / 2)   # on to MP10
+    rect(c, L_POLY, xl - ENDCAP, r2[0], p["q2_x"] + half + PC_ENC, r2[1])  # MR2
+    y2 = (r2[0] + r2[1]) / 2
+    poly_contact(c, p["rwl_x"], p["y_rwl"])                          # RWL
+    poly_contact(c, p["q2_x"], y2)                                   # q to MR2
+    xs = contact_row(c, xl + DIFF_END + half, xr - DIFF_END - half, p["y_vss_r"])
+    rect(c, L_LI, xs[0] - half, 0, xs[-1] + half, p["y_vss_r"] + half + LI_ENC)
+    box(c, L_LICON, p["rbl"], h, CT, CT)                             # read stack: RBL
+    box(c, L_LI, p["rbl"], h, CT, CT + 2 * LI_ENC)
+    box(c, L_LICON, p["a_x"], p["ya"], CT, CT)                       # read stack: a, to MP10
 
-    # read stack: RBL | MR1 (RWL) | a | MR2 (q) | b | MR3 (RWL) | VSS, all read stacks face this way
-    read = Strip(c, yn, [("c", p["rbl"]), ("g", p["r1"], "XMR1"), ("c", p["a"]),
-                         ("g", p["r2"], "XMR2"), ("n", p["r2"] + (p["r3"] - p["r2"]) / 2),
-                         ("g", p["r3"], "XMR3"), ("c", p["vss_r"])], pmos=False)
-    # latch and write access: WBL | MAQ | q | MNQ | VSS | MNQB | qb | MAQB | WBLB, each access
-    # device in fingers with WBL and q nodes alternating
-    nf = len(p["gates_l"])
-    left, right = [], []
-    for k in range(nf):
-        left += [("c", p["nodes_l"][k][0]), ("g", p["gates_l"][k], f"XMAQ.f{k}")]
-        right = [("g", p["gates_r"][k], f"XMAQB.f{k}"), ("c", p["nodes_r"][k][0])] + right
-    latch_n = Strip(c, yn, left + [("c", p["q"]), ("g", p["g1"], "XMNQ"), ("c", p["vss"]),
-                                   ("g", p["g2"], "XMNQB"), ("c", p["qb"])] + right,
-                    pmos=False)
-    # pull-ups: q | MPQ | VDD | MPQB | qb, under the same gates as the pull-downs
-    latch_p = Strip(c, yp, [("c", p["q"]), ("g", p["g1"], "XMPQ"), ("c", p["vss"]),
-                            ("g", p["g2"], "XMPQB"), ("c", p["qb"])], pmos=True)
-    # idle-port keeper: RVDD | MP10 (RWL) | a, on MR1's gate
-    keep = Strip(c, yp, [("c", p["rbl"]), ("g", p["r1"], "XMP10"), ("c", p["a"])], pmos=True)
+    # MP10: a over its gate, RVDD under it
+    rect(c, L_DIFF, xm, p["mp10_y"][0], xm + w10, p["mp10_y"][1])
+    for y in (p["y10a"], p["y10r"]):
+        box(c, L_LICON, x10, y, CT, CT)
+        box(c, L_LI, x10, y, CT + 2 * LI_ENC, CT)
+    ext = half + LI_ENC
+    rect(c, L_LI, p["a_x"] - ext, p["ya"] - half, x10 + ext, p["ya"] + half)
+    rect(c, L_LI, x10 - ext, min(p["ya"], p["y10a"]) - half, x10 + ext,
+         max(p["ya"], p["y10a"]) + half)
 
-    lvt_implant(c, [read, latch_n, keep, latch_p])
-
-    # diffusion contacts, one line each
-    ny = read.node_y
-    diff_contact(c, p["rbl"], ny(p["rbl"]))           # read stack: RBL (MR1 drain)
-    diff_contact(c, p["a"], ny(p["a"]))               # read stack: a (MR1 source, MR2 drain)
-    diff_contact(c, p["vss_r"], ny(p["vss_r"]))       # read stack: VSS (MR3 source)
-    diff_contact(c, p["q"], latch_n.node_y(p["q"]))
-    diff_contact(c, p["vss"], latch_n.node_y(p["vss"]))
-    diff_contact(c, p["qb"], latch_n.node_y(p["qb"]))
-    # access fingers: bitline contacts low, joined by an li bar under the storage node's
-    # contacts, which sit high and go up to the q and qb tracks
-    wf = DEV["XMAQ.f0"]["w"]
-    y_bl = yn + 0.04 + CT / 2 if nf > 1 else latch_n.node_y(p["wbl"])
-    y_st = yn + wf - 0.04 - CT / 2
-    for nodes in (p["nodes_l"], p["nodes_r"]):
-        bls = [xn for xn, kind in nodes if kind.startswith("wbl")]
-        for xn, kind in nodes:
-            if kind.startswith("wbl"):
-                diff_contact(c, xn, y_bl)
-            else:
-                box(c, L_LICON, xn, y_st, CT, CT)
-                box(c, L_LI, xn, y_st, CT + 2 * LI_ENC, CT)
-                rect(c, L_LI, xn - CT / 2, y_st, xn + CT / 2, p["t1"] + CT / 2)
-        if len(bls) > 1:
-            y_top = y_st - CT / 2 - LI_SP
-            if y_top - CT < TAP_HALF + LI_SP:
-                sys.exit(f"bitcell: access fingers of W {wf} leave no room for the WBL li bar")
-            rect(c, L_LI, min(bls) - CT / 2, y_top - CT, max(bls) + CT / 2, y_top)
-    diff_contact(c, p["q"], latch_p.node_y(p["q"]))
-    diff_contact(c, p["vss"], latch_p.node_y(p["vss"]))
-    diff_contact(c, p["qb"], latch_p.node_y(p["qb"]))
-    diff_contact(c, p["rbl"], keep.node_y(p["rbl"]))
-    diff_contact(c, p["a"], keep.node_y(p["a"]))
-
-    # gates: poly lines and their contacts in the gap between the rows
-    t1, t2 = p["t1"], p["t2"]
-    pad_lo, pad_hi = t1 - CT / 2 - PC_ENC2, t2 + CT / 2 + PC_ENC2
+    # latch: q | MNQ | VSS | MNQB | qb over WBL | MAQ | q | MPQ | VDD | MPQB | qb | MAQB | WBLB
+    latch_n = Strip(c, yn, [("c", p["q"]), ("g", p["g1"], "XMNQ"), ("c", p["vss"]),
+                            ("g", p["g2"], "XMNQB"), ("c", p["qb"])], pmos=False)
+    latch_p = Strip(c, yp, [("c", p["wbl"]), ("g", p["aq"], "XMAQ"), ("c", p["q"]),
+                            ("g", p["g1"], "XMPQ"), ("c", p["vss"]), ("g", p["g2"], "XMPQB"),
+                            ("c", p["qb"]), ("g", p["aqb"], "XMAQB"), ("c", p["wblb"])],
+                    pmos=True)
+    lvt_implant(c, [latch_n, latch_p])
+    for x in ("q", "vss", "qb"):
+        diff_contact(c, p[x], latch_n.node_y(p[x]))
+    for x in ("wbl", "q", "vss", "qb", "wblb"):
+        diff_contact(c, p[x], latch_p.node_y(p[x]))
+    pad_lo, pad_hi = t1 - half - PC_ENC2, t2 + half + PC_ENC2
     step_y = pad_hi + 0.005                          # poly narrows to the PMOS length above
-    read.gate(c, "XMR1", y_to=step_y)
-    keep.gate(c, "XMP10", y_from=step_y)
-    read.gate(c, "XMR2", y_to=t1)
-    read.gate(c, "XMR3", y_to=t2)
-    for side, gates, x_wwl in (("XMAQ", p["gates_l"], p["aq"]),
-                               ("XMAQB", p["gates_r"], p["aqb"])):
-        for k, xg in enumerate(gates):
-            latch_n.gate(c, f"{side}.f{k}", y_to=t2 if xg == x_wwl else None)
-    if nf > 1:
-        # the fingers' gates joined by a poly bar just over their endcaps
-        la = DEV["XMAQ"]["l"]
-        yb = yn + wf + ENDCAP
-        for gates in (p["gates_l"], p["gates_r"]):
-            rect(c, L_POLY, min(gates) - la / 2, yb, max(gates) + la / 2, yb + 0.15)
-    latch_n.gate(c, "XMNQ", y_to=step_y)
-    latch_n.gate(c, "XMNQB", y_to=step_y)
-    latch_p.gate(c, "XMPQ", y_from=step_y)
-    latch_p.gate(c, "XMPQB", y_from=step_y)
-    # through the gap, a shared gate is as wide as its longer device, so it has no neck
-    for xg, n_dev, p_dev in (("r1", "XMR1", "XMP10"), ("g1", "XMNQ", "XMPQ"),
-                             ("g2", "XMNQB", "XMPQB")):
+    for g, n_dev, p_dev in (("g1", "XMNQ", "XMPQ"), ("g2", "XMNQB", "XMPQB")):
+        latch_n.gate(c, n_dev, y_to=step_y)
+        latch_p.gate(c, p_dev, y_from=step_y)
         wl = max(DEV[n_dev]["l"], DEV[p_dev]["l"])
-        rect(c, L_POLY, p[xg] - wl / 2, pad_lo, p[xg] + wl / 2, step_y)
-    poly_contact(c, p["r1"], t2)                      # RWL
-    poly_contact(c, p["r3"], t2)                      # RWL
-    poly_contact(c, p["r2"], t1)                      # q to MR2
+        rect(c, L_POLY, p[g] - wl / 2, pad_lo, p[g] + wl / 2, step_y)
+    latch_p.gate(c, "XMAQ", y_from=t2)
+    latch_p.gate(c, "XMAQB", y_from=t2)
     poly_contact(c, p["g2"], t1)                      # q to MNQB, MPQB
     poly_contact(c, p["g1"], t2)                      # qb to MNQ, MPQ
-    poly_contact(c, p["aq"], t2)                      # WWL
-    poly_contact(c, p["aqb"], t2)                     # WWL
-    rect(c, L_NPC, x0, t1 - CT / 2 - NPC_ENC, x1, t2 + CT / 2 + NPC_ENC)
+    poly_contact(c, p["aq"], t2)                      # WWLB
+    poly_contact(c, p["aqb"], t2)                     # WWLB
+    npc(c, [(p["rwl_x"], p["y_rwl"]), (p["q2_x"], y2), (p["g2"], t1), (p["g1"], t2),
+            (p["aq"], t2), (p["aqb"], t2)])
 
-    # li: supplies to the rails, node columns through the gap, cross-coupling tracks
-    li_half = CT / 2
-    rect(c, L_LI, p["vss_r"] - li_half, 0, p["vss_r"] + li_half, ny(p["vss_r"]))
-    rect(c, L_LI, p["vss"] - li_half, 0, p["vss"] + li_half, latch_n.node_y(p["vss"]))
-    rect(c, L_LI, p["vss"] - li_half, latch_p.node_y(p["vss"]), p["vss"] + li_half, h)
-    for x, strip in (("a", read), ("q", latch_n), ("qb", latch_n)):
-        top = keep if x == "a" else latch_p
-        rect(c, L_LI, p[x] - li_half, strip.node_y(p[x]), p[x] + li_half, top.node_y(p[x]))
-    ext = CT / 2 + LI_ENC
-    rect(c, L_LI, p["r2"] - ext, t1 - li_half, p["g2"] + ext, t1 + li_half)     # q track
-    rect(c, L_LI, p["g1"] - ext, t2 - li_half, p["qb"], t2 + li_half)           # qb track
-    far_qb = max(xn for xn, kind in p["nodes_r"] + [(p["qb"], "qb")] if kind == "qb")
-    if far_qb > p["qb"]:
-        rect(c, L_LI, p["qb"] - li_half, t1 - li_half, far_qb + li_half, t1 + li_half)
+    # li: supplies, storage nodes and the cross-coupling
+    rect(c, L_LI, p["vss"] - half, 0, p["vss"] + half, latch_n.node_y(p["vss"]))
+    rect(c, L_LI, p["vss"] - half, latch_p.node_y(p["vss"]), p["vss"] + half, h)
+    for x in ("q", "qb"):
+        rect(c, L_LI, p[x] - half, latch_n.node_y(p[x]), p[x] + half, latch_p.node_y(p[x]))
+    rect(c, L_LI, p["q"] - half, t1 - half, p["g2"] + ext, t1 + half)           # q track
+    rect(c, L_LI, p["g1"] - ext, t2 - half, p["qb"] + half, t2 + half)          # qb track
+    rect(c, L_LI, p["q2_x"] - ext, y2 - half, p["q"] + half, y2 + half)         # q to MR2
 
-    # RBL: contact, met1 jog left, met2 bitline
-    y = ny(p["rbl"])
-    mcon(c, p["rbl"], y)
-    via1(c, p["rbl_m2"], y)
-    rect(c, L_M2, p["rbl_m2"] - M2_W / 2, 0, p["rbl_m2"] + M2_W / 2, h)
-    # RVDD: keeper source by a met1 jog to its met2 line
-    y = keep.node_y(p["rbl"])
-    mcon(c, p["rbl"], y)
-    rect(c, L_M1, p["rbl"], y - M1_PAD / 2, p["rvdd_m2"], y + M1_PAD / 2)
-    via1(c, p["rvdd_m2"], y)
-    rect(c, L_M2, p["rvdd_m2"] - M2_W / 2, 0, p["rvdd_m2"] + M2_W / 2, h)
+    # RBL: the shared drain's contact straight up to its bitline
+    mcon(c, p["rbl"], h)
+    via1(c, p["rbl"], h)
+    rect(c, L_M2, p["rbl"] - M2_W / 2, 0, p["rbl"] + M2_W / 2, h)
+    # RVDD: MP10's source
+    mcon(c, x10, p["y10r"])
+    via1(c, x10, p["y10r"])
+    rect(c, L_M2, x10 - M2_W / 2, 0, x10 + M2_W / 2, h)
     # WBL, WBLB
     for x in ("wbl", "wblb"):
-        y = y_bl
+        y = latch_p.node_y(p[x])
         mcon(c, p[x], y)
         via1(c, p[x], y)
         rect(c, L_M2, p[x] - M2_W / 2, 0, p[x] + M2_W / 2, h)
-    # RWL: both pads to met1, up to the met3 wordline beside the RBL contact
-    x_rwl = q5(p["r1"] + 0.15)
-    mcon(c, p["r1"], t2)
-    mcon(c, p["r3"], t2)
-    rect(c, L_M1, p["r1"] - M1_PAD / 2, t2 - M1_PAD / 2, p["r3"] + M1_PAD / 2, t2 + M1_PAD / 2)
-    stack_to_m3(c, x_rwl, t2)
-    rect(c, L_M3, x0, t2 - M3_W / 2, x1, t2 + M3_W / 2)
-    # WWL: pads down to the met3 wordline over the NMOS row
-    yw = p["ywwl"]
-    # (the via stack keeps clear of the bitline's via beside a short access device)
-    for x, xs in (("aq", max(p["aq"], p["wbl"] + M1_PAD + 0.14)),
-                  ("aqb", min(p["aqb"], p["wblb"] - M1_PAD - 0.14))):
-        xs = q5(xs)
+    # RWL: the bar's contact up to its wordline
+    mcon(c, p["rwl_x"], p["y_rwl"])
+    stack_to_m3(c, p["rwl_x"], p["y_rwl"])
+    rect(c, L_M3, p["left"], p["y_rwl"] - M3_W / 2, p["right"], p["y_rwl"] + M3_W / 2)
+    # WWLB: both access gates up to their wordline, the stacks clear of the bitlines
+    for x, xs in (("aq", p["wwl_l"]), ("aqb", p["wwl_r"])):
         mcon(c, p[x], t2)
-        rect(c, L_M1, min(p[x], xs) - M1_PAD / 2, t2 - M1_PAD / 2, max(p[x], xs) + M1_PAD / 2,
-             t2 + M1_PAD / 2)
-        rect(c, L_M1, xs - M1_PAD / 2, yw - M1_PAD / 2, xs + M1_PAD / 2, t2 + M1_PAD / 2)
-        stack_to_m3(c, xs, yw)
-    rect(c, L_M3, x0, yw - M3_W / 2, x1, yw + M3_W / 2)
+        rect(c, L_M1, min(p[x], xs) - M1_PAD / 2, t2 - M1_PAD / 2,
+             max(p[x], xs) + M1_PAD / 2, t2 + M1_PAD / 2)
+        stack_to_m3(c, xs, t2)
+    rect(c, L_M3, p["left"], t2 - M3_W / 2, p["right"], t2 + M3_W / 2)
 
-    if not labels:
+
+def make_bitcell(lib, name="bitcell", dummy=False):
+    """The bitcell, or its dummy: the cell's poly, wells, implants, taps, rails and bitlines
+    without diffusion, so the cells at the array's ends see the inner cells' surroundings and
+    no device is added."""
+    p = bitcell_plan()
+    c = lib.new_cell(name)
+    frame(c, p, dummy)
+    if dummy:
+        body = gdstk.Cell("body")
+        draw_bitcell(body, p)
+        for poly in body.polygons:
+            (_, y0), (_, y1) = poly.bounding_box()
+            if (poly.layer, poly.datatype) == L_POLY or \
+                    ((poly.layer, poly.datatype) == L_M2 and y1 - y0 >= p["h"] - 1e-6):
+                c.add(poly.copy())
         return c, p
-    # ports
-    label(c, L_M3, "WWL", x0 + 0.2, yw)
-    label(c, L_M3, "RWL", x0 + 0.2, t2)
-    label(c, L_M2, "RBL", p["rbl_m2"], h / 2)
-    label(c, L_M2, "RVDD", p["rvdd_m2"], h / 2)
-    label(c, L_M2, "WBL", p["wbl"], h / 2)
-    label(c, L_M2, "WBLB", p["wblb"], h / 2)
-    label(c, L_M1, "VSS", x0 + 0.2, 0)
-    label(c, L_M1, "VDD", x0 + 0.2, h)
+    draw_bitcell(c, p)
+    x0 = p["left"] + 0.2
+    label(c, L_M3, "WWLB", x0, p["t2"])
+    label(c, L_M3, "RWL", x0, p["y_rwl"])
+    for net, x in (("RBL", p["rbl"]), ("RVDD", p["x10"]), ("WBL", p["wbl"]),
+                   ("WBLB", p["wblb"])):
+        label(c, L_M2, net, x, p["h"] / 2)
+    label(c, L_M1, "VSS", x0, 0)
+    label(c, L_M1, "VDD", p["right"] - 0.2, p["h"])
     return c, p
 
 
-# ---- dummy row, precharge and park, array ------------------------------------------------------
-def make_dummy(lib, cell, p):
-    """The bitcell's poly, wells, implants, taps, rails and bitlines, without diffusion: the
-    cells at the array's ends see the same poly and wells as the inner ones, and no device."""
-    d = lib.new_cell("bitcell_dummy")
-    h, width = p["h"], p["right"] - p["left"]
-
-    def on_rail(poly):
-        (ax, ay), (bx, by) = poly.bounding_box()
-        return any(ay >= y - 0.2 and by <= y + 0.2 for y in (0.0, h)) and \
-            (bx - ax > 0.9 * width or bx - ax < 0.2)
-
-    for poly in cell.polygons:
-        layer = (poly.layer, poly.datatype)
-        (ax, ay), (bx, by) = poly.bounding_box()
-        keep = layer in (L_POLY, L_NPC, L_NWELL, L_TAP, L_NSDM, L_PSDM, L_LVTN) or \
-            (layer in (L_LICON, L_MCON, L_LI, L_M1) and on_rail(poly)) or \
-            (layer == L_M2 and by - ay >= h - 1e-6)
-        if keep:
-            d.add(poly.copy())
-    return d
-
-
+# ---- precharge and park, array -----------------------------------------------------------------
 def make_periphery(lib, p):
-    """Precharge (XMPRE, from RVDD) and park (XMPARK, to VSS) of RBL, in a row of the bitcell's
-    height: VSS on the bottom edge, VDD on the top edge."""
+    """Precharge (XMPRE, from RVDD) and park (XMPARK, to VSS) of RBL under its bitline, in a row
+    with VSS on its bottom edge and VDD on its top edge, which the dummy row above shares."""
     c = lib.new_cell("prepark")
-    # the bitcell's rows, the PMOS row as tall as the precharge device
-    p = dict(p)
-    p["yp_top"] = q5(p["yp"] + DEV["XMPRE"]["w"])
-    p["h"] = q5(max(p["h"], p["yp_top"] + DIFF_SP + TAP_HALF))
-    h, x0, x1 = p["h"], p["left"], p["right"]
-    rails(c, p, x0, x1)
-    yn, yp, t1, t2 = p["yn"], p["yp"], p["t1"], p["t2"]
+    x0, x1, xs = p["left"], p["right"], p["x_split"]
+    xnt = xs + NW_ENC
     step = CT / 2 + CT_GATE
     wide = 2 * (LI_ENC + CT / 2 + LI_SP + CT / 2)
-    lpre, lpark = DEV["XMPRE"]["l"], DEV["XMPARK"]["l"]
-    # RBL on the left under its bitline, gates clear of its li column; the two gates' poly
-    # pads sit on different tracks, so they are kept a pad and a space apart
+    wk, wpre = DEV["XMPARK"]["w"], DEV["XMPRE"]["w"]
+    lk, lpre = DEV["XMPARK"]["l"], DEV["XMPRE"]["l"]
+    yn = TAP_HALF + DIFF_SP
+    t1 = q5(yn + wk + PC_DIFF + CT / 2)
+    t2 = q5(t1 + CT + LI_SP)
+    yp = q5(max(t2 + CT / 2 + PC_PDIFF, yn + wk + NW_NDIFF + NW_ENC))
+    h = q5(yp + wpre + DIFF_SP + TAP_HALF)
+    # rails, well and implants
+    rect(c, L_TAP, x0 + TAP_INSET, -TAP_HALF, x1 - TAP_INSET, TAP_HALF)
+    rect(c, L_LI, x0, -TAP_HALF, x1, TAP_HALF)
+    rect(c, L_M1, x0, -0.145, x1, 0.145)
+    tap_contacts(c, x0 + TAP_INSET, x1 - TAP_INSET, 0.0)
+    rect(c, L_TAP, xnt, h - TAP_HALF, x1 - NW_ENC, h + TAP_HALF)
+    rect(c, L_LI, xnt, h - TAP_HALF, x1, h + TAP_HALF)
+    rect(c, L_M1, x0, h - 0.145, x1, h + 0.145)
+    tap_contacts(c, xnt, x1 - NW_ENC, h)
+    rect(c, L_NWELL, x0, yp - NW_ENC, x1, h)
+    rect(c, L_NWELL, xs, h - 0.5, x1, h + TAP_HALF + NW_ENC)
+    rect(c, L_PSDM, x0, -TAP_HALF - IMP_ENC, x1, yn - IMP_ENC)
+    rect(c, L_NSDM, x0, yn - IMP_ENC, x1, yn + wk + IMP_ENC)
+    rect(c, L_PSDM, x0, yp - IMP_ENC, x1, h - IMP_EDGE)
+    rect(c, L_NSDM, x0, h - IMP_EDGE, x1, h + IMP_EDGE)
+
+    # VSS | PARK | RBL over RBL | PRE | RVDD, the gates' pads either side of RBL's li column
     x_rbl = p["rbl"]
-    x_pre = x_rbl + max(wide / 2, step + lpre / 2)
-    x_rvdd = x_pre + lpre / 2 + step
-    x_park = x_pre + 0.6
-    x_vss = x_park + lpark / 2 + step
-    pre = Strip(c, yp, [("c", x_rbl), ("g", x_pre, "XMPRE"), ("c", x_rvdd)], pmos=True)
-    park = Strip(c, yn, [("c", x_rbl), ("g", x_park, "XMPARK"), ("c", x_vss)], pmos=False)
+    x_park = q5(x_rbl - wide / 2)
+    x_vk = q5(x_park - lk / 2 - step)
+    x_pre = q5(x_rbl + max(wide / 2, step + lpre / 2))
+    x_rv = q5(x_pre + lpre / 2 + step)
+    if x_vk - CT / 2 - DIFF_END < x0 + DIFF_SP / 2:
+        sys.exit("prepark: the park device does not fit left of RBL; widen the read stack")
+    park = Strip(c, yn, [("c", x_vk), ("g", x_park, "XMPARK"), ("c", x_rbl)], pmos=False)
+    pre = Strip(c, yp, [("c", x_rbl), ("g", x_pre, "XMPRE"), ("c", x_rv)], pmos=True)
     lvt_implant(c, [pre, park])
-    diff_contact(c, x_rvdd, pre.node_y(x_rvdd))
-    diff_contact(c, x_rbl, pre.node_y(x_rbl))
-    diff_contact(c, x_rbl, park.node_y(x_rbl))
-    diff_contact(c, x_vss, park.node_y(x_vss))
-    pre.gate(c, "XMPRE", y_from=t2)
+    for strip, x in ((park, x_vk), (park, x_rbl), (pre, x_rbl), (pre, x_rv)):
+        diff_contact(c, x, strip.node_y(x))
     park.gate(c, "XMPARK", y_to=t1)
-    poly_contact(c, x_pre, t2)                         # PRE_N
+    pre.gate(c, "XMPRE", y_from=t2)
     poly_contact(c, x_park, t1)                        # PARK
-    rect(c, L_NPC, x0, t1 - CT / 2 - NPC_ENC, x1, t2 + CT / 2 + NPC_ENC)
-    # li: RBL column, VSS down to the rail
+    poly_contact(c, x_pre, t2)                         # PRE_N
+    npc(c, [(x_park, t1), (x_pre, t2)])
+    rect(c, L_LI, x_vk - CT / 2, 0, x_vk + CT / 2, park.node_y(x_vk))
     rect(c, L_LI, x_rbl - CT / 2, park.node_y(x_rbl), x_rbl + CT / 2, pre.node_y(x_rbl))
-    rect(c, L_LI, x_vss - CT / 2, 0, x_vss + CT / 2, park.node_y(x_vss))
-    # RBL straight down from its bitline, RVDD by a met1 jog to its line
-    y = park.node_y(x_rbl)
+    # RBL and RVDD to their bitlines
+    y = pre.node_y(x_rbl)
     mcon(c, x_rbl, y)
-    via1(c, p["rbl_m2"], y)
-    rect(c, L_M2, p["rbl_m2"] - M2_W / 2, 0, p["rbl_m2"] + M2_W / 2, h)
-    y = pre.node_y(x_rvdd)
-    mcon(c, x_rvdd, y)
-    rect(c, L_M1, x_rvdd, y - M1_PAD / 2, p["rvdd_m2"], y + M1_PAD / 2)
-    via1(c, p["rvdd_m2"], y)
-    rect(c, L_M2, p["rvdd_m2"] - M2_W / 2, 0, p["rvdd_m2"] + M2_W / 2, h)
-    # PRE_N and PARK to their met3 lines, their vias clear of the two met2 lines
-    x_s = q5((p["rbl_m2"] + p["rvdd_m2"]) / 2)
+    via1(c, x_rbl, y)
+    rect(c, L_M2, x_rbl - M2_W / 2, 0, x_rbl + M2_W / 2, h)
+    x_rvdd = p["x10"]
+    y = pre.node_y(x_rv)
+    mcon(c, x_rv, y)
+    rect(c, L_M1, x_rv, y - M1_PAD / 2, x_rvdd, y + M1_PAD / 2)
+    via1(c, x_rvdd, y)
+    rect(c, L_M2, x_rvdd - M2_W / 2, 0, x_rvdd + M2_W / 2, h)
+    # PRE_N and PARK to their met3 lines
     mcon(c, x_pre, t2)
-    rect(c, L_M1, min(x_pre, x_s) - M1_PAD / 2, t2 - M1_PAD / 2, max(x_pre, x_s) + M1_PAD / 2,
-         t2 + M1_PAD / 2)
-    stack_to_m3(c, x_s, t2)
+    stack_to_m3(c, x_pre, t2)
     rect(c, L_M3, x0, t2 - M3_W / 2, x1, t2 + M3_W / 2)
-    x_k, yk = q5(p["rvdd_m2"] + 0.6), p["ywwl"]
+    yk = q5(t2 - M3_W - 0.3)
     mcon(c, x_park, t1)
-    rect(c, L_M1, x_park - M1_PAD / 2, t1 - M1_PAD / 2, x_k + M1_PAD / 2, t1 + M1_PAD / 2)
-    rect(c, L_M1, x_k - M1_PAD / 2, yk - M1_PAD / 2, x_k + M1_PAD / 2, t1 + M1_PAD / 2)
-    stack_to_m3(c, x_k, yk)
+    rect(c, L_M1, x_park - M1_PAD / 2, yk - M1_PAD / 2, x_park + M1_PAD / 2, t1 + M1_PAD / 2)
+    stack_to_m3(c, x_park, yk)
     rect(c, L_M3, x0, yk - M3_W / 2, x1, yk + M3_W / 2)
-    return c, {"PRE_N": t2, "PARK": yk, "h": h}
+    # a met2 track may come up to PRE_N's line between RVDD's bitline and the VSS strap
+    clear = M2_W / 2 + 0.14 + M2_PAD / 2
+    window = (q5(x_rvdd + clear), q5(p["vss_strap"] - clear))
+    return c, {"PRE_N": t2, "PARK": yk, "h": h, "window": window}
 
 
 ROWS = 16
 
 
-def column_edge(p):
-    """x of the column's right side: the next column starts here, at its own left side."""
-    return q5(p["right"] + 1.2)
-
-
 def make_array(lib, top_name="array"):
-    """16 bitcells mirrored in pairs (every read stack faces the same way: RBL on the left),
-    a dummy row at each end, precharge and park below, and the supply straps."""
-    bit, p = make_bitcell(lib, labels=False)
-    dummy = make_dummy(lib, bit, p)
-    peri, peri_y = make_periphery(lib, p)
+    """16 bitcells mirrored in pairs (every read stack faces the same way), a dummy row at each
+    end, precharge and park below, and the supply straps over the latches."""
+    bit, p = make_bitcell(lib)
+    dummy, _ = make_bitcell(lib, "bitcell_dummy", dummy=True)
+    peri, at = make_periphery(lib, p)
     top = lib.new_cell(top_name)
-    h, x0, x1 = p["h"], p["left"], p["right"]
+    h, x0 = p["h"], p["left"]
 
     def place(cell, row):
         """Row k: even rows upright at k*h, odd rows mirrored onto the row below."""
@@ -679,44 +735,27 @@ def make_array(lib, top_name="array"):
 
     for row in range(ROWS):
         place(bit, row)
-        label(top, L_M3, f"RWL{row}", x0 + 0.2, row_y(row, p["t2"]))
-        label(top, L_M3, f"WWL{row}", x0 + 0.2, row_y(row, p["ywwl"]))
+        label(top, L_M3, f"RWL{row}", x0 + 0.2, row_y(row, p["y_rwl"]))
+        label(top, L_M3, f"WWLB{row}", x0 + 0.2, row_y(row, p["t2"]))
     place(dummy, -1)
     place(dummy, ROWS)
-    y_peri = -h - peri_y.pop("h")
-    y_pre_n = y_peri + peri_y["PRE_N"]
+    y_peri = q5(-h - at["h"])
     top.add(gdstk.Reference(peri, (0, y_peri)))
-    for name, y in peri_y.items():
-        label(top, L_M3, name, x0 + 0.2, y + y_peri)
+    for name in ("PRE_N", "PARK"):
+        label(top, L_M3, name, x0 + 0.2, y_peri + at[name])
 
-    # supply straps on the right: VSS on even rail rows, VDD on odd ones; rails and wells run
-    # on to the column's edge, to meet the next column's
-    x_vss, x_vdd, x_edge = x1 + 0.35, x1 + 0.85, column_edge(p)
-    for j in range(-2, ROWS + 2):
-        y = j * h if j > -2 else y_peri
-        rect(top, L_M1, x1 - 0.2, y - 0.145, x_edge, y + 0.145)
-        via1(top, x_vss if j % 2 == 0 else x_vdd, y)
-    # wordlines, PRE_N and PARK run on over the straps (met3 over met2) to the next column
-    lines = [row_y(row, p[k]) for row in range(ROWS) for k in ("t2", "ywwl")]
-    lines += [y + y_peri for y in peri_y.values()]
-    for y in lines:
-        rect(top, L_M3, x1 - 0.2, y - M3_W / 2, x_edge, y + M3_W / 2)
-    for poly in top.get_polygons(layer=L_NWELL[0], datatype=L_NWELL[1]):
-        (ax, ay), (bx, by) = poly.bounding_box()
-        if bx >= x1 - 1e-6:
-            rect(top, L_NWELL, x1 - 0.2, ay, x_edge, by)
-    for x in (x_vss, x_vdd):
-        rect(top, L_M2, x - M2_W / 2, y_peri, x + M2_W / 2, (ROWS + 1) * h)
+    # straps: VSS on the even rail rows and the periphery's bottom, VDD on the odd ones
+    for j in range(-1, ROWS + 2):
+        via1(top, p["vdd_strap"] if j % 2 else p["vss_strap"], j * h)
+    via1(top, p["vss_strap"], y_peri)
+    y_top = (ROWS + 1) * h
+    for x in (p["vss_strap"], p["vdd_strap"]):
+        rect(top, L_M2, x - M2_W / 2, y_peri, x + M2_W / 2, y_top)
     ymid = ROWS * h / 2
-    label(top, L_M2, "VSS", x_vss, ymid)
-    label(top, L_M2, "VDD", x_vdd, ymid)
-    label(top, L_M2, "RBL", p["rbl_m2"], ymid)
-    label(top, L_M2, "RVDD", p["rvdd_m2"], ymid)
-    label(top, L_M2, "WBL", p["wbl"], ymid)
-    label(top, L_M2, "WBLB", p["wblb"], ymid)
-    return top, p, {"y_peri": y_peri, "PRE_N": y_pre_n}
-
-
+    for net, x in (("VSS", p["vss_strap"]), ("VDD", p["vdd_strap"]), ("RBL", p["rbl"]),
+                   ("RVDD", p["x10"]), ("WBL", p["wbl"]), ("WBLB", p["wblb"])):
+        label(top, L_M2, net, x, ymid)
+    return top, p, {"y_peri": y_peri, "PRE_N": y_peri + at["PRE_N"], "window": at["window"]}
 # ---- read buffer -------------------------------------------------------------------------------
 # Devices stand with their channel along y, in slots stacked under the array: NMOS on the left,
 # PMOS on the right (one well), a device and its complement in one slot. Every terminal but a
@@ -804,8 +843,9 @@ def readbuf_slots(stacks):
     return slots
 
 
-def make_readbuf(lib, p):
-    """The read buffer under the array; returns the cell and where its ports are."""
+def make_readbuf(lib, p, window):
+    """The read buffer under the array; returns the cell and where its ports are. window is
+    the x span in which PRE_N's track may go on up to the precharge's line."""
     c = lib.new_cell("readbuf_drawn")
     stacks = readbuf_stacks()
     slots = readbuf_slots(stacks)
@@ -843,7 +883,7 @@ def make_readbuf(lib, p):
     wp = max(st["w"] for st in stacks if st["p"])
     xn = x0 + 2 * TAP_HALF + DIFF_SP
     x_pn = xn + wn + PC_DIFF + CT / 2
-    xt0 = q5(max(x_pn + 0.35, p["rvdd_m2"] + M2_PAD + 0.14))    # clear of RVDD's line above
+    xt0 = q5(x_pn + 0.35)
 
     # stubs to tracks
     def stub_terms(st, ys):
@@ -868,14 +908,36 @@ def make_readbuf(lib, p):
     for net, yy in reach.items():
         lo, hi = spans[net]
         spans[net] = (lo, max(hi, yy))
-    # left-edge track assignment; PRE_N goes up beside the precharge, clear of its vias
-    first = {"PRE_N": int(-(-(2.1 - xt0) // TRACK))}
+    # left-edge track assignment. The tracks that reach the junction keep clear of the array's
+    # lines coming down into it: RBL's of RVDD's, PRE_N's of both, inside its window. RBL and
+    # RVDD take the free track nearest their own line, to keep their jogs short.
+    # A track next to its line joins it in met2; one further off by met3, the two via pads
+    # a spacing apart.
+    clear = M2_W / 2 + 0.14 + M2_PAD / 2
+    near = {"RBL": p["rbl"], "RVDD": p["x10"]}
+    beside, apart = TRACK - M2_W - 0.02, M2_PAD + 0.14
+
+    def allowed(net, x):
+        if net == "PRE_N":
+            return window[0] <= x <= window[1]
+        if net in near and beside < abs(x - near[net]) < apart:
+            return False
+        if net == "RBL":
+            return abs(x - p["x10"]) >= clear
+        return True
     tracks, track_of = [], {}
     for net, (lo, hi) in sorted(spans.items(), key=lambda kv: kv[1][0]):
-        t = first.get(net, 0)
-        while t < len(tracks) and any(not (lo - 0.45 > b or hi + 0.45 < a)
-                                      for a, b in tracks[t]):
-            t += 1
+        free = []
+        for t in range(len(tracks) + 40):
+            x = xt0 + t * TRACK
+            busy = t < len(tracks) and any(not (lo - 0.45 > b or hi + 0.45 < a)
+                                            for a, b in tracks[t])
+            if not busy and allowed(net, x):
+                free.append(t)
+        if not free:
+            sys.exit(f"readbuf: no track for {net} in the column's width")
+        t = min(free, key=lambda k: (abs(xt0 + k * TRACK - near[net]), k)) if net in near \
+            else free[0]
         while len(tracks) <= t:
             tracks.append([])
         tracks[t].append((lo, hi))
@@ -885,6 +947,9 @@ def make_readbuf(lib, p):
     x_pp = q5(x_last + 0.51)
     xp = q5(x_pp + CT / 2 + PC_PDIFF)
     x_tap = q5(xp + wp + DIFF_SP + TAP_HALF)
+    if x_tap + TAP_HALF + NW_ENC + 0.13 > p["right"] + 1e-6:
+        sys.exit(f"readbuf: {x_tap + TAP_HALF + NW_ENC + 0.13:.2f} um wide, wider than the "
+                 f"column ({p['right']:.2f} um)")
 
     # taps, rails, wells and implants
     ybot = -0.2
@@ -907,7 +972,7 @@ def make_readbuf(lib, p):
          top_slots + IMP_ENC)
     rect(c, L_NWELL, xp - NW_ENC, ybot - NW_ENC, x_tap + TAP_HALF + NW_ENC, top_slots + NW_ENC)
     # VDD to the array's strap
-    x_strap = p["right"] + 0.85
+    x_strap = p["vdd_strap"]
     rect(c, L_M1, x_tap - 0.145, j1 - M1_PAD / 2, x_strap + M1_PAD / 2, j1 + M1_PAD / 2)
     via1(c, x_strap, j1)
     rect(c, L_M2, x_strap - M2_W / 2, j1, x_strap + M2_W / 2, h)
@@ -964,9 +1029,13 @@ def make_readbuf(lib, p):
         x = xt(net)
         rect(c, L_M2, x - M2_W / 2, lo, x + M2_W / 2, hi)
     # junction: RBL and RVDD from the array's lines by met3 jogs
-    for net, x_line, yj in (("RBL", p["rbl_m2"], j1), ("RVDD", p["rvdd_m2"], j2)):
-        via2(c, x_line, yj)
+    for net, x_line, yj in (("RBL", p["rbl"], j1), ("RVDD", p["x10"], j2)):
         rect(c, L_M2, x_line - M2_W / 2, yj, x_line + M2_W / 2, h)
+        if abs(xt(net) - x_line) <= beside:
+            rect(c, L_M2, min(x_line, xt(net)) - M2_W / 2, yj - M2_W / 2,
+                 max(x_line, xt(net)) + M2_W / 2, yj + M2_W / 2)
+            continue
+        via2(c, x_line, yj)
         rect(c, L_M3, min(x_line, xt(net)), yj - M3_W / 2, max(x_line, xt(net)), yj + M3_W / 2)
         via2(c, xt(net), yj)
     width = x_tap + TAP_HALF + NW_ENC - x0
@@ -981,7 +1050,7 @@ def make_column(lib):
     """The array with the read buffer under it: the whole of cells/column.spice."""
     top, p, at = make_array(lib, "column")
     y_peri = at["y_peri"]
-    rb, info = make_readbuf(lib, p)
+    rb, info = make_readbuf(lib, p, at["window"])
     y_rb = y_peri - info["h"]
     top.add(gdstk.Reference(rb, (0, y_rb)))
     # PRE_N's track on up to the precharge's met3 line
@@ -1033,7 +1102,8 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default="build/gds")
     ap.add_argument("--lvs", default="build/lvs")
-    ap.add_argument("--cells", default=os.path.join(ROOT, "cells"), help="folder of the cells' SPICE (to try a resize)")
+    ap.add_argument("--cells", default=os.path.join(ROOT, "cells"),
+                    help="folder of the cells' SPICE (to try a resize)")
     args = ap.parse_args()
     global CELLS, DEV
     CELLS = os.path.abspath(args.cells)
@@ -1044,7 +1114,7 @@ def main():
     os.makedirs(args.lvs, exist_ok=True)
 
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell, plan = make_bitcell(lib)
+    _, plan = make_bitcell(lib)
     lib.write_gds(os.path.join(args.out, "bitcell.gds"))
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     make_array(lib)

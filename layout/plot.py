@@ -18,9 +18,15 @@ SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (
          (68, 44), (69, 20), (69, 44), (70, 20), (125, 44)}
 
 
-def render(gds, png, width, height):
+def render(gds, png, width=None, height=None):
+    """One of width and height is given; the other follows the layout's aspect."""
     view = lay.LayoutView()
     view.load_layout(gds, True)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    if width is None:
+        width = max(120, round(height * box.width() / box.height() * 1.1))
+    else:
+        height = round(width * box.height() / box.width() * 1.1)
     if os.path.exists(LYP):
         view.load_layer_props(LYP)
     it = view.begin_layers()
@@ -42,9 +48,9 @@ def main():
     ap.add_argument("--out", default="docs")
     args = ap.parse_args()
     render(os.path.join(args.gds, "bitcell.gds"), os.path.join(args.out, "layout_bitcell.png"),
-           900, 420)
+           width=900)
     render(os.path.join(args.gds, "column.gds"), os.path.join(args.out, "layout_column.png"),
-           260, 1000)
+           height=1000)
 
 
 if __name__ == "__main__":

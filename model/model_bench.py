@@ -174,8 +174,8 @@ def currents_deck(header, netlist):
                   header, netlist)]
     d.append("VS vs 0 0")
     d.append("* a reading one and a reading zero, the state held through the write port")
-    d.append("XC1 vdd vdd vdd 0 l_one vdd vdd 0 bitcell")
-    d.append("XC0 vdd vdd 0 vdd l_zero vdd vdd 0 bitcell")
+    d.append("XC1 0 vdd vdd 0 l_one vdd vdd 0 bitcell")
+    d.append("XC0 0 vdd 0 vdd l_zero vdd vdd 0 bitcell")
     d.append("VA_one vs l_one 0")
     d.append("VA_zero vs l_zero 0")
     d.append("* 48 idle ports with each data")
@@ -190,7 +190,7 @@ def currents_deck(header, netlist):
     d.append("* the trim replica at each code (TRIM2 TRIM1 TRIM0)")
     for c in CODES:
         bits = " ".join("vdd" if (c >> b) & 1 else "0" for b in (2, 1, 0))
-        d.append(f"XR{c} vdd vdd 0 {bits} vdd l_vg{c} vdd 0 replica scale=4")
+        d.append(f"XR{c} vdd vdd 0 {bits} vdd l_vg{c} vdd 0 replica scale=2")
         d.append(f"VA_vg{c} vs l_vg{c} 0")
     d.append("* the read buffer against its RBL with VGND held, precharge off, SENSE low")
     for k in VGND_LEVELS:
@@ -208,9 +208,10 @@ def caps_deck(header, netlist):
     0 V ammeter, slow enough for a zero's stage-1 output to follow VGND, and back up."""
     d = [preamble("caps: RBL, TBL and VGND capacitance from a ramp", header, netlist)]
     d.append("VS vs 0 PWL(0 {0.95*vdd} 50n {0.95*vdd} 250n {0.1*vdd} 350n {0.1*vdd} 550n {0.95*vdd} 600n {0.95*vdd})")
-    d.append("* the extracted column, every port idle, precharge off")
-    rows = " ".join(["0"] * 32)
-    d.append(f"XCOL {rows} 0 0 n_col vdd 0 0 0 cq cqb vdd vdd 0 column")
+    d.append("* the extracted column, every port idle (WWLB at VDDD), precharge off")
+    d.append("VVDDD vddd 0 {vddd}")
+    rows = " ".join(["0"] * 16 + ["vddd"] * 16)
+    d.append(f"XCOL {rows} vdd vdd n_col vdd 0 0 0 cq cqb vdd vdd 0 column")
     d.append("VA_col vs n_col 0")
     d.append("XO n_off vdd 0 vdd 0 offcells")
     d.append("VA_off vs n_off 0")
@@ -222,8 +223,8 @@ def caps_deck(header, netlist):
     d.append("VA_tbl vs n_tbl 0")
     d.append("* VGND with 16 buffers reading ones (RBL low), then zeros (RBL high)")
     for tag, rbl in (("one", "0"), ("zero", "vdd")):
-        d.append(f"XR{tag} 0 vdd 0 vdd 0 0 vdd n_{tag} vdd 0 replica scale=4")
-        d.append(f"XCV{tag} n_{tag} 0 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25")
+        d.append(f"XR{tag} 0 vdd 0 vdd 0 0 vdd n_{tag} vdd 0 replica scale=2")
+        d.append(f"XCV{tag} n_{tag} 0 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5")
         d.append(f"Cw{tag} n_{tag} 0 {{cwire*0.2f*100}}")
         for b in range(16):
             d.append(f"XB{tag}{b} {rbl} n_{tag} vdd 0 q{tag}{b} qb{tag}{b} vdd vdd 0 readbuf")
@@ -261,18 +262,18 @@ XLRE p_hi pre_n lre lre_n vdd 0 inlatch
 XLWE p_lo pre_n lwe lwe_n vdd 0 inlatch
 XLSEL p_hi pre_n lsel lsel_n vdd 0 inlatch
 XTM p_clk p_lo lre lwe pre_n rwld tbl pre_n wlenr wlenw sense park rvdd vdd 0 timing
-XWL0 lsel wlenr wlenw rwl0 wwl0 rvdd vdd 0 wldrv
-XDR wlenr wlenw rwld rvdd vdd 0 dummyrow
-XRPT rwld pre_n park vdd 0 0 rvdd vgnd vdd 0 replica scale=4
+XWL0 lsel wlenr wlenw rwl0 wwlb0 rvdd vdd vddd 0 wldrv
+XDR wlenr wlenw rwld rvdd vdd vddd 0 dummyrow
+XRPT rwld pre_n park vdd 0 0 rvdd vgnd vdd 0 replica scale=2
 XRPS0 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XRPS1 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XRPS2 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XRPS3 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
-XCVG vgnd 0 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+XCVG vgnd 0 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 * two extracted columns, each with its 48 off ports (data 0), and their level shifters with
 * the user's kit buffer; row 0 holds 1 in column A and 0 in column B, the other rows 0
-XCA rwl0 ROWS 0 0 rbla pre_n park vgnd sense cqa cqab rvdd vdd 0 column
-XCB rwl0 ROWS 0 0 rblb pre_n park vgnd sense cqb cqbb rvdd vdd 0 column
+XCA rwl0 ROWS vdd vdd rbla pre_n park vgnd sense cqa cqab rvdd vdd 0 column
+XCB rwl0 ROWS vdd vdd rblb pre_n park vgnd sense cqb cqbb rvdd vdd 0 column
 XOA rbla rvdd 0 vdd 0 offcells
 XOB rblb rvdd 0 vdd 0 offcells
 XLA cqa cqab qa vdd vddd 0 lvlup
@@ -289,7 +290,7 @@ Cwpark park 0 {cwire*0.2f*150}
 * each register (its slave's nodes are Q and QB) holding the opposite of what it reads
 .ic v(cqa)=0 v(cqab)={vdd}
 .ic v(cqb)={vdd} v(cqbb)=0
-""".replace("ROWS", " ".join(["0"] * 31))
+""".replace("ROWS", " ".join(["0"] * 15 + ["vddd"] * 16))
 
 STAGE_MEASURES = ["t_clk", "t_wlen", "t_rwl", "t_rwld", "t_tdet", "v_trip", "t_sense"]
 

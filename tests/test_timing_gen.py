@@ -25,18 +25,22 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.3f}n {v:g}" for t, v in points) + ")"
 
 
-def pulses(spans, high):
-    """0 to high and back with 0.2 ns edges, at absolute times (ns)."""
-    points = [(0.0, 0.0)]
-    for t_up, t_down in spans:
-        points += [(t_up, 0.0), (t_up + EDGE, high), (t_down, high), (t_down + EDGE, 0.0)]
+def pulses(spans, high, idle=0.0):
+    """idle to the span's level and back with 0.2 ns edges, at absolute times (ns); spans are
+    (start, end) at level high, or (start, end, level)."""
+    points = [(0.0, idle)]
+    for span in sorted(spans):
+        t_on, t_off = span[0], span[1]
+        level = span[2] if len(span) > 2 else high
+        points += [(t_on, idle), (t_on + EDGE, level), (t_off, level), (t_off + EDGE, idle)]
     return pwl(points)
 
 
 def fake_deck(cycles, glitches, q_words):
     """A deck with the bench's .control and PWL sources in place of the core. cycles[k] gives,
     in ns from CLK rise k (up) or CLK fall k (down), each access's edges; glitches maps a write
-    wordline to (start, end, level); q_words gives the word on uq at each read's CLK fall."""
+    wordline WWLB to (start, end, level), a dip from VDDD; q_words gives the word on uq at each
+    read's CLK fall. A write wordline WWLB idles at VDDD and falls to 0 while it writes."""
     rise = [cycle_rise_ns(k) for k in range(len(timing_gen.SEQUENCE))]
     fall = [t + HALF for t in rise]
     nodes = {}
@@ -49,7 +53,7 @@ def fake_deck(cycles, glitches, q_words):
         add("pre_n", r + c.get("pre_up", 10.0), f + c.get("pre_down", 50.0))
         if "kind" not in c:
             continue
-        wl = ("wwl" if c["kind"] == "w" else "rwl") + str(c["row"])
+        wl = ("wwlb" if c["kind"] == "w" else "rwl") + str(c["row"])
         down = f if c["kind"] == "w" else r
         if c.get("wlen") is not None:
             add("wlenw" if c["kind"] == "w" else "wlenr", r + c["wlen"], down + c["wl_down"])
@@ -66,17 +70,15 @@ def fake_deck(cycles, glitches, q_words):
     lines.append("VCLK p_clk 0 " + pwl(clock))
     lines.append(".subckt fakecore vss")
     names = ["pre_n", "wlenw", "wlenr", "sense", "rwld", "rwl0", "rwl5"] + \
-        [f"wwl{r}" for r in range(16)]
+        [f"wwlb{r}" for r in range(16)]
     for n in names:
-        if n in glitches:
-            t_a, t_b, level = glitches[n]
-            pts = [(0.0, 0.0)]
-            spans = sorted([(a, b, VDD) for a, b in nodes.get(n, [])] + [(t_a, t_b, level)])
-            for t_up, t_down, lv in spans:
-                pts += [(t_up, 0.0), (t_up + EDGE, lv), (t_down, lv), (t_down + EDGE, 0.0)]
-            lines.append(f"V{n} {n} vss " + pwl(pts))
-        elif n in nodes:
-            lines.append(f"V{n} {n} vss " + pulses(nodes[n], VDD))
+        spans = list(nodes.get(n, []))
+        if n.startswith("wwlb"):
+            if n in glitches:
+                spans.append(glitches[n])
+            lines.append(f"V{n} {n} vss " + pulses(spans, 0.0, idle=VDDD))
+        elif spans:
+            lines.append(f"V{n} {n} vss " + pulses(spans, VDD))
         else:
             lines.append(f"V{n} {n} vss 0")
     # detector outputs, TBL and one read buffer's register clock, for the trip and margin figures
@@ -129,9 +131,10 @@ def fake_deck(cycles, glitches, q_words):
 
 
 
-# case A: worst WLEN and SENSE in the second access of each kind, PRE_N falls 7.16 ns into the
-# tail of WWL0 (cycle 0), RWL5 rises 3.16 ns before PRE_N is at 90% (cycle 3), WWL5 glitches to
-# 0.1 V during the row-0 write, and bit 3 of the row-5 read is wrong
+# case A: worst WLEN and SENSE in the second access of each kind, PRE_N falls 7.04 ns into the
+# tail of WWLB0 (cycle 0; WWLB0 back above 90% of VDD 0.3 into its 0.2 ns rise to VDDD), RWL5
+# rises 3.16 ns before PRE_N is at 90% (cycle 3), WWLB5 dips to 1.2 V during the row-0 write,
+# and bit 3 of the row-5 read is wrong
 # The detectors: TBL falls over 400 ns from RWLD's rise; tdet is at 50% 300.1 ns into that
 # (TBL at 24.975% of VDD) in read 2 and 340.1 ns (14.975%) in read 3; rwldn is at 50% a quarter,
 # half, three quarters and half into RWLD's 0.2 ns fall (75, 50, 25, 50%). The register clock is
@@ -148,11 +151,11 @@ CASE_A = [
      "dw_down": 520, "sense": 420, "tbl_fall": 400, "tdet": 395.0, "ck_low": 490.0},
     {},
 ]
-GLITCH_A = {"wwl5": (cycle_rise_ns(0) + HALF + 2, cycle_rise_ns(0) + HALF + 10, 0.1)}
+GLITCH_A = {"wwlb5": (cycle_rise_ns(0) + HALF + 2, cycle_rise_ns(0) + HALF + 10, 1.2)}
 Q_A = {2: 0xAAAA, 3: 0x5555 ^ 0x0008}
 
 # case B: the worst WLEN, SENSE and smallest gap in the first access of each kind instead, no
-# overlap, WWL0 glitches to 50 mV during the row-5 write, every bit right
+# overlap, WWLB0 dips to 0.9 V during the row-5 write, every bit right
 # The same figures with the worst in the other access: TBL at 14.975% in read 2 and 24.975% in
 # read 3, rwldn's trip 25, 50, 50 and 75%, the clock's margin 4.0 after read 2 and 3.0 after read 3
 # (below 10% 653.227 + 0.16 ns into 1960.16 ns).
@@ -168,11 +171,11 @@ CASE_B = [
      "ck_low": 653.227},
     {},
 ]
-GLITCH_B = {"wwl0": (cycle_rise_ns(1) + HALF + 2, cycle_rise_ns(1) + HALF + 10, 0.05)}
+GLITCH_B = {"wwlb0": (cycle_rise_ns(1) + HALF + 2, cycle_rise_ns(1) + HALF + 10, 0.9)}
 Q_B = {2: 0xAAAA, 3: 0x5555}
 
 FIGURES = ["clk_wlen_ns", "overlap_ns", "pre_wl_gap_ns", "pre_wl_rise_gap_ns",
-           "wwl_peak_unsel_pct", "timing_errors", "sense_ns", "sense_trip_pct", "rwld_trip_pct",
+           "wwlb_low_unsel_pct", "timing_errors", "sense_ns", "sense_trip_pct", "rwld_trip_pct",
            "ck_return_margin"]
 
 
@@ -202,11 +205,11 @@ def test_case_a(tmp_path):
     # CLK at 50% 0.5 ns into its 1 ns edge, WLEN 0.1 ns into its 0.2 ns edge
     assert fig["clk_wlen_ns"] == pytest.approx(59.6, abs=0.05)
     assert fig["sense_ns"] == pytest.approx(419.6, abs=0.05)
-    # 57.18 - 50.02 after the fall, 10.18 - 7.02 at the rise
-    assert fig["pre_wl_gap_ns"] == pytest.approx(-7.16, abs=0.05)
+    # 57.06 - 50.02 after the fall, 10.18 - 7.02 at the rise
+    assert fig["pre_wl_gap_ns"] == pytest.approx(-7.04, abs=0.05)
     assert fig["pre_wl_rise_gap_ns"] == pytest.approx(-3.16, abs=0.05)
-    assert fig["overlap_ns"] == pytest.approx(10.32, abs=1.0)
-    assert fig["wwl_peak_unsel_pct"] == pytest.approx(100 * 0.1 / 0.6, abs=0.1)
+    assert fig["overlap_ns"] == pytest.approx(10.2, abs=1.0)
+    assert fig["wwlb_low_unsel_pct"] == pytest.approx(100 * 1.2 / 0.6, abs=0.1)
     assert fig["timing_errors"] == 1
     assert fig["sense_trip_pct"] == pytest.approx(24.975, abs=0.01)
     assert fig["rwld_trip_pct"] == pytest.approx(75.0, abs=0.5)
@@ -223,8 +226,8 @@ def test_case_b(tmp_path):
     # cycle 2: RWL0 and RWLD at 10% 35.02 ns after CLK rise, PRE_N at 90% 10.18 ns after it
     assert fig["pre_wl_rise_gap_ns"] == pytest.approx(24.84, abs=0.05)
     assert fig["overlap_ns"] == 0
-    # WWL0's own write (cycle 0) at full VDD is not counted, its glitch in cycle 1 is
-    assert fig["wwl_peak_unsel_pct"] == pytest.approx(100 * 0.05 / 0.6, abs=0.1)
+    # WWLB0's own write (cycle 0) at 0 V is not counted, its dip in cycle 1 is
+    assert fig["wwlb_low_unsel_pct"] == pytest.approx(100 * 0.9 / 0.6, abs=0.1)
     assert fig["timing_errors"] == 0
     assert fig["sense_trip_pct"] == pytest.approx(24.975, abs=0.01)
     assert fig["rwld_trip_pct"] == pytest.approx(75.0, abs=0.5)

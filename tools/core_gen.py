@@ -50,22 +50,22 @@ def main():
     sels = " ".join(f"sel{r}" for r in range(ROWS - 1, -1, -1))
     w(f"XDEC la3 la2 la1 la0 {sels} VDD VSS rowdec")
     for r in range(ROWS):
-        w(f"XWL{r} sel{r} wlenr wlenw rwl{r} wwl{r} rvdd VDD VSS wldrv")
-    w("XDR wlenr wlenw rwld rvdd VDD VSS dummyrow")
+        w(f"XWL{r} sel{r} wlenr wlenw rwl{r} wwlb{r} rvdd VDD VDDD VSS wldrv")
+    w("XDR wlenr wlenw rwld rvdd VDD VDDD VSS dummyrow")
     w("")
     w("* replicas: trim (its bitline is the read buffers' VGND) and timing (fixed code, into SENSE)")
-    w("XRPT rwld pre_n park ltrim2 ltrim1 ltrim0 rvdd vgnd VDD VSS replica scale=4")
+    w("XRPT rwld pre_n park ltrim2 ltrim1 ltrim0 rvdd vgnd VDD VSS replica scale=2")
     t = ["VDD" if (TIMING_CODE >> b) & 1 else "VSS" for b in (2, 1, 0)]
     for i in range(TIMING_COPIES):
         w(f"XRPS{i} rwld pre_n park {t[0]} {t[1]} {t[2]} rvdd tbl VDD VSS replica scale=1 "
           f"pitches={TIMING_PITCHES}")
     w("* VGND decap: 16 stage-1 outputs of about 3 fF dump their charge into VGND as it falls; 300 fF")
     w("* (kit MIM, 2 fF/um2) keeps the zeros' share below a trim step")
-    w("XCVG vgnd VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25")
+    w("XCVG vgnd VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5")
     w("")
     w("* columns with their write drivers, off ports and level shifters")
     rwl = " ".join(f"rwl{r}" for r in range(ROWS))
-    wwl = " ".join(f"wwl{r}" for r in range(ROWS))
+    wwl = " ".join(f"wwlb{r}" for r in range(ROWS))
     for c in range(COLS):
         w(f"XCOL{c} {rwl} {wwl} wbl{c} wblb{c} rbl{c} pre_n park vgnd sense qc{c} qcb{c} rvdd VDD VSS column")
         w(f"XOFF{c} rbl{c} rvdd VSS VDD VSS offcells")

@@ -68,8 +68,8 @@ def trim_deck(swing):
         ("meas tran vh1 find v(xn1.rblb) at=t_s1",
          "meas tran vh1 find v(xn1.rblb) at=t_s1\n"
          "meas tran vg0 find v(xn0.vgnd) at=t_s0\nmeas tran vg1 find v(xn1.vgnd) at=t_s1"),
-        ("print swing_pct v_high v_low level_shift_pct sense_ns slice_errors vh0 vh1 vl0 vl1",
-         "print swing_pct v_high v_low level_shift_pct sense_ns slice_errors vh0 vh1 vl0 vl1 vg0 vg1"),
+        ("print swing_pct v_high v_low level_shift_pct sense_ns slice_errors q_dip_mv vh0 vh1 vl0 vl1",
+         "print swing_pct v_high v_low level_shift_pct sense_ns slice_errors q_dip_mv vh0 vh1 vl0 vl1 vg0 vg1"),
     ]
     text = "trim: the read slice of benches/swing.sp at the trim code of parameter code\n" + swing.split("\n", 1)[1]
     for old, new in edits:

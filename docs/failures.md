@@ -701,3 +701,80 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   (make window-mismatch) would show it code by code.
 - Run: `python3 tools/macro_mismatch.py --bench macro -j 6 --corners ss_cold` on 7d9ec4b
   (a clean clone), and on c06b9d6 at tt.
+
+## 57. The read port sized from its own Monte Carlo
+- Symptom: the macro under mismatch failed at ss_cold (entry 56) and the read slice's swing at
+  fs_cold fell below 40% in five samples of ten: the 0.6/0.35 read stack spreads 18% (sigma
+  over mean) at ss_cold.
+- Cause: narrow, short read devices are weak per um near threshold and spread most.
+- Fix: the read port's Monte Carlo (char/readport.py, 150 samples a corner, the latch driving
+  MR2) over six sizes. 2/0.8 has the least spread of the table (6.0% at fs_cold, the slowest
+  corner) and, with 2/0.5's drain, the same RBL load: the cell at mean minus 4 sigma swings 64
+  ports by 40% of VDD in 171 ns at fs_cold, against 232 for 2/0.5, which the design review had
+  named. Its cost is RWL's load, 13 fF a cell. The replicas and off ports follow, and each trim
+  leg unit is four devices of the same W/L (0.74 to 0.75 of a port at every corner), with RWLD
+  on its first device only so that RWLD carries 14 leg gates.
+- Run: `make readport` (Read port and read buffer under mismatch); the unit legs against a port
+  in a development deck at the five corners.
+
+## 58. The read stack's junctions were swapped
+- Symptom: the first read-port tables gave an idle port 1.09 fF on RBL at ss_cold.
+- Cause: MR1's drain on RBL carried the inner node's short diffusion (0.28 um2) and node a the
+  full contact (0.58 um2); MR2 the same way round, in the cell, the off ports and the replicas.
+- Fix: the full contacted diffusion on RBL and on VSS, the short one on a and b: 1.59 fF an idle
+  port at fs_cold, and t40 171 ns for 2/0.8 where the swapped areas gave 136.
+- Run: `make readport` before and after.
+
+## 59. The read slice's swing under mismatch was spread by a row driver, not by the cells
+- Symptom: with the new cell the slice's swing at fs_cold still ranged 42 to 73% of VDD over
+  ten mismatch samples (sigma 8% of VDD), where the cell's read current spreads 6%; the same
+  sample gave a different bitline level when the deck only saved more nodes.
+- Cause: in one copy of sample 1, the read NAND2 of the row driver sat at 0.46 V with both
+  inputs high: its off pfet_01v8_lvt 0.42/0.35 pull-ups, fast at fs and shifted by mismatch,
+  held its output against a 0.84/0.35 series pair, so RWL rose 110 ns late and slowly, and the
+  deck's result hung on the solver's path.
+- Fix: the row driver's NAND2 pull-ups at L 0.5 and its series NMOS at 2/0.5 in a development
+  copy: the swing ranged 69 to 84% (sigma 4.2). The row driver kept its SEL pull-up at L 0.5
+  and took a series pair of 2.4/0.35 (the dummy row's NOR2 branches the same): ten samples at
+  fs_cold then swung 60.2 to 72.5% of VDD, nominal 67.1%, with the extracted column. Every
+  periphery gate's off pull-ups against its stack at fast PMOS is the subject of the crossings
+  work.
+- Run: `signoff sim ... swing --corner fs_cold` (ten samples) on development copies; sample 1's
+  deck rerun by hand with the row driver's inner nodes saved; the kept sizes with
+  `signoff sim signoff/sram.toml swing --corner fs_cold --samples 10`.
+
+## 60. Write at ss_cold with the 0.5/0.5 pull-downs
+- Symptom: with the real row driver, write driver and the drawn column's wire, the write bench
+  gave 180 ns at ss_cold (limit 200; tt 16.7, ff_hot 4.1, sf_cold 43.8, fs_cold 62.2): the 0-over-1
+  write, whose falling node q carries MR2's 2/0.8 gate, took longest.
+- Cause: after the low-side access device has brought q down to about its threshold, the
+  nfet_01v8 0.5/0.5 pull-down finishes it near threshold at ss_cold (29 nA/um at L 0.5), into q's
+  own gate load, which the larger read stack tripled.
+- Fix: pull-downs 1/0.5: 116 ns at ss_cold, 46 at sf_cold, 50.5 at fs_cold, 13.6 at tt, 3.8 at
+  ff_hot. The hold margin at mean minus three sigma falls from 228 to 187 mV (limit 60), since
+  the wider pull-down lowers the trip of the inverter it belongs to. The drawn cell grew from
+  3.575 to 3.715 um along the bitline.
+- Run: `signoff sim signoff/sram.toml write --corner C` at the five corners (development runs);
+  `signoff sim ... snm --samples` for the hold margin.
+
+## 61. The drawn cell's MP10 well after the pull-downs widened
+- Symptom: with 1/0.5 pull-downs the redrawn column failed DRC: MP10's n-well, cut to make room
+  for the wider pull-down's diffusion, fell under the kit's minimum well width, and the p and n
+  implants met at MP10's source.
+- Cause: layout/column.py drew MP10's well as a strip sized for the 0.5 um pull-down.
+- Fix: MP10 gets its own well rectangle at least 0.84 um wide, and the implants are split at
+  the diffusion edge; DRC, LVS and extraction clean (signoff/column.toml), and trial cells with
+  3/0.5 and 1.2/0.5 pull-downs drawn clean too, so the generator holds for a wider choice.
+- Run: `signoff run signoff/column.toml --only drc,lvs,pex` (development runs).
+
+## 62. Write wordline's standby rule (design review W4)
+- Symptom: reading the new row driver against the plan's standby rule, its WWLB pull-down (one
+  nfet_01v8 0.84/0.35) and the pull-up of the inverter before it (one pfet_01v8 0.42/0.35) each
+  held VDDD across a single device when parked; so did the dummy row's far-end inverter.
+- Cause: the first cut of the write wordline copied an inverter pair without the rule.
+- Fix: each is now a stack of two at twice the width, so the drive is the same. The measured
+  leak was small before (2.7 pA for the pull-down at ff_hot, operating point; 11 nA for 16 row
+  drivers from VDDD, almost all the shifters' armed mirrors), so the figures barely move; the
+  shifter's hvt keeper, as in lvlup, stays a single device with VDDD across it (5.5 pA).
+- Run: an operating point of one parked row driver at ff_hot with every device's current shown;
+  benches/unit_wldrv.sp and the write bench at the five corners after the change.
