@@ -56,10 +56,11 @@ signoff-run: rtl layout
 crossings: rtl layout
 	$(PYTHON) tools/crossings.py -j 3
 
-# the whole macro under mismatch, five seeds and the nominal devices at tt and at ss_cold, six
-# runs at a time (about 7 hours of CPU, 80 minutes; not part of CI): docs/macro_mismatch.md
+# the whole macro under mismatch, five seeds and the nominal devices at ss_cold and at fs_cold,
+# the corners of the slowest read current and of the smallest swing, six runs at a time (about
+# 7 hours of CPU, 80 minutes; not part of CI): docs/macro_mismatch.md
 macro-mismatch: rtl layout
-	$(PYTHON) tools/macro_mismatch.py --bench macro -j 6
+	$(PYTHON) tools/macro_mismatch.py --bench macro -j 6 --corners ss_cold,fs_cold
 
 # the whole core's trim window under mismatch, five seeds and the nominal devices at tt and at
 # fs_cold (about 3 hours of CPU, 40 minutes; not part of CI): docs/window_mismatch.md

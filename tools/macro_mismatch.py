@@ -2,7 +2,8 @@
 """Runs a whole-core bench under mismatch (fixed seeds) and writes a table of its figures per
 sample, failures included.
 
-  macro   five samples at tt and at ss_cold: the trim code found and the window it came from,
+  macro   five samples and the nominal at each corner (make macro-mismatch: ss_cold, fs_cold):
+          the trim code found and the window it came from,
           its flag, the search's cycles, the bit errors and the access of each sample
           (docs/macro_mismatch.md)
   window  the trim window bench: the longest run of good codes, its ends and how many codes fail
