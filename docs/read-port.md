@@ -2,7 +2,7 @@
 
 # Read port and read buffer under mismatch
 
-These tables come from schematic-level Monte Carlo runs in ngspice with the kit's models, made by `char/readport.py` (`make readport`) on 2026-12-23 16:46 UTC. Each sample is its own instance in one deck, so each gets its own mismatch draw (`.param mc_mm_switch=1`, fixed seed 11 for the read port and 23 for the stage). The kit's mismatch in these models is a threshold shift that scales with one over the root of the gate area. Process corners are those of the sign-off, with 150 samples at each. Layout parasitics are not included. The full tables are in `char/tables/readport_mc.csv` and `char/tables/stage1_mc.csv`.
+These tables come from schematic-level Monte Carlo runs in ngspice with the kit's models, made by `char/readport.py` (`make readport`) on 2026-12-23 22:52 UTC. Each sample is its own instance in one deck, so each gets its own mismatch draw (`.param mc_mm_switch=1`, fixed seed 11 for the read port and 23 for the stage). The kit's mismatch in these models is a threshold shift that scales with one over the root of the gate area. Process corners are those of the sign-off, with 150 samples at each. Layout parasitics are not included. The full tables are in `char/tables/readport_mc.csv` and `char/tables/stage1_mc.csv`.
 
 Before the tables the run checks its draws. At tt with the 2/0.5 stack, 12 cells gave the same currents twice with the same seed, and another seed moved them by up to 10%. With mismatch off, every cell gave 1.46 uA, against a mean of 1.49 uA with it. Every table below also checks that no two of its samples are equal.
 
@@ -16,10 +16,10 @@ At ss_cold (ss, 0.55 V, 0 C):
 
 | W/L (um) | mean (nA) | sigma/mean | mean - 4 sigma (nA) | lowest sample (nA) | RWL load (fF) | RBL port (fF) | t40 (ns) |
 |---|---|---|---|---|---|---|---|
-| 0.6/0.35 | 54.8 | 18.2% | 14.9 | 31.3 | 1.99 | 0.454 | 998 |
-| 1.2/0.35 | 102 | 12.8% | 49.8 | 69.4 | 3.88 | 0.906 | 425 |
-| 1.2/0.5 | 128 | 10.1% | 76.5 | 94.6 | 5.14 | 0.906 | 277 |
-| 2/0.5 | 246 | 7.8% | 169 | 195 | 8.64 | 1.51 | 175 |
+| 0.6/0.35 | 54.8 | 18.2% | 14.9 | 31.3 | 1.98 | 0.454 | 998 |
+| 1.2/0.35 | 102 | 12.8% | 49.8 | 69.4 | 3.87 | 0.906 | 425 |
+| 1.2/0.5 | 128 | 10.1% | 76.5 | 94.6 | 5.13 | 0.906 | 277 |
+| 2/0.5 | 246 | 7.8% | 169 | 195 | 8.62 | 1.51 | 175 |
 | 3/0.5 | 396 | 6.4% | 294 | 327 | 13 | 2.26 | 137 |
 | 2/0.8 | 285 | 5.8% | 219 | 240 | 13.2 | 1.51 | 135 |
 
@@ -40,7 +40,7 @@ At tt (tt, 0.60 V, 27 C):
 |---|---|---|---|---|---|---|---|
 | 0.6/0.35 | 459 | 12.3% | 233 | 315 | 2.06 | 0.416 | 67.1 |
 | 1.2/0.35 | 816 | 9.0% | 523 | 623 | 4.02 | 0.832 | 42.1 |
-| 1.2/0.5 | 817 | 7.0% | 589 | 664 | 5.25 | 0.833 | 37.4 |
+| 1.2/0.5 | 817 | 7.0% | 589 | 664 | 5.26 | 0.833 | 37.4 |
 | 2/0.5 | 1459 | 5.4% | 1141 | 1243 | 8.77 | 1.39 | 26.8 |
 | 3/0.5 | 2260 | 4.5% | 1856 | 1983 | 13.2 | 2.08 | 22.2 |
 | 2/0.8 | 1349 | 3.9% | 1139 | 1205 | 13.3 | 1.39 | 26.8 |
@@ -50,10 +50,10 @@ At sf_cold (sf, 0.55 V, 0 C):
 | W/L (um) | mean (nA) | sigma/mean | mean - 4 sigma (nA) | lowest sample (nA) | RWL load (fF) | RBL port (fF) | t40 (ns) |
 |---|---|---|---|---|---|---|---|
 | 0.6/0.35 | 373 | 13.6% | 171 | 246 | 2.1 | 0.354 | 78.8 |
-| 1.2/0.35 | 561 | 10.2% | 331 | 411 | 4.1 | 0.71 | 55.7 |
-| 1.2/0.5 | 537 | 8.1% | 363 | 422 | 5.38 | 0.711 | 50.8 |
-| 2/0.5 | 946 | 6.4% | 705 | 783 | 8.97 | 1.19 | 35.7 |
-| 3/0.5 | 1454 | 5.2% | 1150 | 1247 | 13.5 | 1.78 | 29.2 |
+| 1.2/0.35 | 561 | 10.2% | 331 | 411 | 4.09 | 0.71 | 55.7 |
+| 1.2/0.5 | 537 | 8.1% | 363 | 422 | 5.36 | 0.711 | 50.8 |
+| 2/0.5 | 946 | 6.4% | 705 | 783 | 8.95 | 1.19 | 35.7 |
+| 3/0.5 | 1454 | 5.2% | 1150 | 1247 | 13.4 | 1.78 | 29.2 |
 | 2/0.8 | 863 | 4.6% | 703 | 754 | 13.6 | 1.19 | 35.8 |
 
 At ff_hot (ff, 0.65 V, 70 C):
@@ -71,14 +71,14 @@ The slowest corner of each size, by t40:
 
 | W/L (um) | corner | t40 (ns) | RWL load of 16 cells (fF) |
 |---|---|---|---|
-| 0.6/0.35 | fs_cold | 1772 | 33.7 |
-| 1.2/0.35 | fs_cold | 621 | 65.7 |
-| 1.2/0.5 | fs_cold | 367 | 86 |
+| 0.6/0.35 | fs_cold | 1772 | 33.6 |
+| 1.2/0.35 | fs_cold | 621 | 65.5 |
+| 1.2/0.5 | fs_cold | 367 | 85.8 |
 | 2/0.5 | fs_cold | 232 | 143 |
 | 3/0.5 | fs_cold | 181 | 215 |
 | 2/0.8 | fs_cold | 171 | 217 |
 
-The lowest q of any sample at any corner and size was 0.550 V, and the highest qb 54.4 nV.
+The lowest q of any sample at any corner and size was 0.550 V, and the highest qb 31.8 nV.
 
 ## Read buffer, first stage
 
@@ -107,4 +107,4 @@ The first stage (XMN1 gate RBL, source VGND, with its keeper XMP1 and the reset 
 | 2/0.5 | sf_cold | 155, 10.0 | 127, 10.8 | 96, 11.2 | 7.02 |
 | 2/0.5 | fs_cold | 308, 8.9 | 289, 9.1 | 267, 9.5 | 6.4 |
 
-The runs took 19 minutes of one thread for the read port and 6 for the stage.
+The runs took 27 minutes of one thread for the read port and 8 for the stage.
