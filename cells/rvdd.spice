@@ -18,8 +18,8 @@ XPH6 RVDD RVDD_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 
 XNC RVDD RVDD_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * decap: a row's RWL of about 250 fF and RWLD's 500 fF take some 0.4 pC at 0.55 V as the read
-* starts; two MIM of 45 x 45 um (2 fF/um2, 8.1 pF) hold RVDD's droop during a read to 2.5 to
-* 3.7% of VDD at tt, ss_cold and ff_hot (unit bench, droop_read_pct) before the header acts.
+* starts; two MIM of 45 x 45 um (2 fF/um2, 8.1 pF) hold RVDD's droop during a read to 2.0 to
+* 3.7% of VDD at the five corners, 2.6% at sf_cold (unit bench, droop_read_pct; design review W5).
 XC1 RVDD VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XC2 RVDD VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 

@@ -78,8 +78,9 @@ def main():
     dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     lines = ["# Crossings", "",
-             "Each block's shortest bench was run once at the crossings below, outside the five "
-             "sign-off corners, by `make crossings` (tools/crossings.py) with the cells and benches of commit "
+             f"The benches {', '.join(args.benches.split(','))} were run once at the crossings "
+             "below, outside the five sign-off corners, by tools/crossings.py (`make crossings` "
+             f"runs {', '.join(BENCHES)}) with the cells and benches of commit "
              f"{commit}{' with uncommitted cells or benches' if dirty else ''}, "
              f"{datetime.date.today().isoformat()}. The tables are signoff's own, from "
              "schematic-level runs with the drawn column extracted. A row marked missed or not "
