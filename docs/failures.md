@@ -778,3 +778,23 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   shifter's hvt keeper, as in lvlup, stays a single device with VDDD across it (5.5 pA).
 - Run: an operating point of one parked row driver at ff_hot with every device's current shown;
   benches/unit_wldrv.sp and the write bench at the five corners after the change.
+
+## 63. A read right after a write read a row's ones as zeros at ss_cold
+- Symptom: the macro at ss_cold (nominal devices, trim code 6 from the search) read word 0 as
+  0x0000 both times it was read, 16 bits wrong; every read of word 0 followed a write, every
+  other read a read. The timing bench at ss_cold with trim code 6 read row 0 wrong after the
+  write of row 5 (timing_errors 8).
+- Cause: after a write the input latches pass the next address only when RWLD has fallen, 2.7 us
+  into the 4 us cycle at ss_cold, so the decoder has about 300 ns before the read's CLK. Its
+  inverters pulled up through pfet_01v8_lvt 0.42/1 and 0.84/1 (97 nA/um at ss_cold), and the row
+  driver's wider NAND2 stack (2.4 and 2/0.35, entry 59) had doubled SEL's gate load: SEL0 reached
+  half of VDD 300 ns after CLK, RWL0 rose 100 ns after the other rows' and its bitlines were
+  still at 0.25 V at SENSE.
+- Fix: every inverter of the decoder pulls up through pfet_01v8_lvt 0.42/0.5 (418 nA/um at
+  ss_cold, half the gate): SEL0 now reaches half of VDD 98 ns before CLK, RWL0 rises with the
+  other rows (201 ns after CLK) and the timing bench reads back without error at trim code 6.
+  The off inverters add about 0.19 uA of standby at ff_hot by their device figure.
+- Run: `signoff sim signoff/sram.toml macro --corner ss_cold` (make macro-mismatch's nominal
+  run, commit 7ed325c); the timing bench at ss_cold with trim code 6 and the decoder's nodes
+  saved, in a development copy, before and after.
+
