@@ -4,7 +4,8 @@ Review table
 
 The project's own record of the design review of the plan (findings R1 to R15, dated
 2026-12-21), of a second review of the plan (cases S1 to S6) and of the review of the first
-cut (cases C1 to C8) and of this step (C9 to C12). Each line names the bench or
+cut (cases C1 to C8) and of this step (C9 to C12), and of the second step and its cell change
+(D1, D2, W1 to W5). Each line names the bench or
 test that shows the finding handled, and its state. Figures are from schematic-level runs
 unless a line says otherwise; the runs are named in the datasheet's tables and in
 signoff/pending.
@@ -239,3 +240,79 @@ otherwise.
      - those pull-ups at 0.84/0.5, the same gate area, so the clock's rise after SENSE is kept;
        own row ck_return, at least 2 (failures 53)
      - closed: timing bench 2.14 at ss_cold, the least of the five corners (clean-clone run of 55b74b0)
+
+Review of the second step, and of the cell change
+-------------------------------------------------
+
+Findings D1, D2 and W1 to W5 of the design review ("Review of the second step, and of the cell
+change it brings"), which read the landed project and the cell change that the plan makes
+(architecture, "Change at the second review"). Each finding below has
+the repair made here and the run that shows it. "Development run" means ``signoff sim`` on the
+committed cells, with the drawn column extracted wherever a bench holds a column; the
+clean-clone sign-off run is named in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - finding, briefly
+     - repair
+     - run that shows it
+   * - D1
+     - the latch pulled up through pfet_01v8_lvt 0.84/1, which the specification does not allow;
+       standby 0.57 uA at ff_hot and 2.02 uA at fs, 0.55 V, 70 C
+     - latch of nfet_01v8 and pfet_01v8 only: pull-ups 0.42/0.35, pull-downs 1/0.5 (failures
+       60); write through pfet_01v8_lvt 0.84/0.35 access devices on WWLB, idle at VDDD and active
+       at VSS, from a per-row shift in the row driver
+     - closed at the five corners: write 3.4 to 114.7 ns (ss_cold the worst) with the real row
+       driver, write driver, dummy row and the drawn column's wire; standby 0.112 uA at ff_hot,
+       0.129 uA with the level shifters' VDDD (development runs of the write and standby
+       benches); hold margin and the hot crossings below and in the README's run
+   * - D2
+     - the macro under mismatch failed at ss_cold and the slice's swing at fs_cold fell below 40%
+       in five samples of ten; the 0.6/0.35 read stack spreads 18%
+     - read stack nfet_01v8_lvt 2/0.8 from its own 150-sample Monte Carlo (Read port and read
+       buffer under mismatch: 236 nA at fs_cold, 6.0% sigma over mean, the cell at mean minus
+       4 sigma swings 40% of VDD in 171 ns); stage 1 kept at 0.42/0.35, its trip spreading
+       about 12 mV against trim steps of 45 to 170 mV at the window's edges (failures 57, 59)
+     - slice at fs_cold, ten fixed-seed samples: 60.2 to 72.5% of VDD, nominal 67.1%
+       (development run, own row swing_mismatch). Open for the macro: make macro-mismatch on
+       7ed325c (docs/macro_mismatch.md) read every bit right with the flag clear in all five
+       samples at fs_cold; at ss_cold two of five read right, two set the flag (1 and 85 bits
+       wrong) and one read 6 bits wrong, and the nominal run read word 0 wrong after each write,
+       which the decoder of failures 63 mends (nominal ss_cold then reads right, development
+       run); the ss_cold samples are not run again on it (signoff/pending, macro_mismatch)
+   * - W1
+     - with PMOS access the high write bitline gives the rising node its whole charge and sags
+     - write driver: cross-coupled keepers pfet_01v8_lvt 3/0.35 and data-gated holds 5/0.35 on
+       each line
+     - write bench (real wdrv, the drawn column's 12.5 and 9.9 fF write bitlines, the read device
+       on q): the high line's sag 3.2 to 4.3% of VDD at the five corners, wbl_sag_pct
+       (development runs)
+   * - W2
+     - with MR2 in the middle of the stack a read of a one draws charge from q
+     - stack reordered RBL-MR1(RWL)-a-MR3(RWL)-b-MR2(q)-VSS; MP10 still holds a
+     - swing bench prints q_dip_mv: q falls 5.6 mV during the read at fs_cold, 5.0 to 6.5 mV
+       over ten mismatch samples (development run); the read-port Monte Carlo checked q within
+       10% of VDD in every sample
+   * - W3
+     - a VDDD decode fed by VDD-level selects leaves its PMOS on; fed by the controller's address
+       it changes while old data is on the bitlines
+     - WWLB from a per-row shift of (SEL and WLENW), built as lvlup, in wldrv; its last stages
+       stacked for the standby rule (failures 62)
+     - write bench at fs_cold, VDDD 1.95 V: write 46.9 ns, WWLB's far end 45.0 ns after WLENW
+       (development run); back-to-back writes to rows 0 and 5 in the timing bench, which prints
+       the lowest unselected WWLB (wwlb_low_unsel_pct)
+   * - W4
+     - write-bitline pull-downs and other single devices holding a rail in standby would leak
+     - write driver's three-high stack kept; the row driver's and the dummy row's WWLB stages
+       stacked; the shifter's hvt keeper stays single, as in lvlup (5.5 pA at ff_hot)
+     - standby bench at ff_hot: 0.112 uA from VDD, 0.129 uA with VDDD (development run); one
+       parked row driver's operating point at ff_hot (failures 62)
+   * - W5
+     - the larger read stack loads RWL about three times as much
+     - RWL pull-up 1.5/0.35 and 1.8/0.5 on RVDD, pull-down 4/0.35; rvdd header 48 um and decap
+       8.1 pF
+     - benches/unit_rvdd.sp: RVDD falls 2.6% of VDD during a read at sf_cold (2.0 to 3.7% at the
+       five corners); benches/unit_wldrv.sp: RWL's far end 70 ns after WLENR at sf_cold
+       (development runs); standby above

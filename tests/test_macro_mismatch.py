@@ -56,3 +56,19 @@ def test_table_counts_a_sample_missing_a_required_figure():
     assert "no figure" in lines[4]
     lines, bad = macro_mismatch.table([], req, opt)
     assert bad == 1 and "no run folder" in lines[2]
+
+
+def test_document_from_earlier_runs_carries_the_note(tmp_path):
+    run = tmp_path / "runs" / "tt" / "spec" / "macro" / "tt"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("cal_code = 4\ncal_lo = 3\ncal_hi = 6\ncal_flag = 0\n"
+                                  "cal_cycles = 15\nerrors = 2\naccess_ns = 900\n")
+    doc = tmp_path / "doc.md"
+    code = macro_mismatch.main(["--no-run", "--out", str(tmp_path / "runs"), "--doc", str(doc),
+                                "--corners", "tt", "--commit", "abc1234",
+                                "--note", "The decoder changed after these runs."])
+    text = doc.read_text()
+    assert code == 0
+    assert "on commit abc1234" in text
+    assert text.index("The decoder changed after these runs.") < text.index("## tt")
+    assert "| 4 | 3 | 6 | 0 | 15 | 2 | 900 |" in text

@@ -100,6 +100,8 @@ def main(argv=None):
                     help="write the document from the run folders already under --out")
     ap.add_argument("--commit", default=None,
                     help="with --no-run: the commit those runs were made on (default HEAD)")
+    ap.add_argument("--note", default=None,
+                    help="a paragraph set under the header: what changed since, causes found")
     args = ap.parse_args(argv)
     title, required, optional, doc = BENCHES[args.bench]
     out_root = args.out or os.path.join("build", "mismatch", args.bench)
@@ -116,6 +118,8 @@ def main(argv=None):
              f"{datetime.date.today().isoformat()}: schematic-level blocks with the drawn column "
              "extracted. Each line is one run; a sample whose run gave no figures is a failure "
              "and is listed as such.", ""]
+    if args.note:
+        lines += [args.note, ""]
     bad = 0
     for corner in args.corners.split(","):
         out = os.path.join(out_root, corner)

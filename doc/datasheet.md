@@ -299,6 +299,8 @@ plot is drawn.
 
 ![The drawn column](../docs/layout_column.png)
 
-The drawn column (layout/column.py, rendered by layout/plot.py): 16 bitcells of 12.075 by
-3.175 um with the precharge, park and read buffer below them, 13.275 um wide (docs/layout.md).
-It is clean in DRC (KLayout and Magic) and LVS in the sign-off run of signoff/column.toml.
+The drawn column (layout/column.py, rendered by layout/plot.py): 16 bitcells of 7.26 by
+3.715 um (read stack nfet_01v8_lvt 2/0.8, latch of nfet_01v8 and pfet_01v8) with two dummy
+cells, the precharge and park row and the read buffer below them, 7.26 by 103.9 um
+(docs/layout.md). It is clean in DRC (KLayout and Magic) and LVS in the sign-off run of
+signoff/column.toml.

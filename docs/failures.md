@@ -798,3 +798,14 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   run, commit 7ed325c); the timing bench at ss_cold with trim code 6 and the decoder's nodes
   saved, in a development copy, before and after.
 
+
+## 64. The macro under mismatch at ss_cold, with the new cell
+- Symptom: make macro-mismatch on commit 7ed325c: at ss_cold sample 2 set CAL_FLAG and read 85
+  bits wrong (ones failing from trim code 1 up, zeros below 7), sample 3 set it (window 5 above
+  3) with 1 bit wrong, sample 5 read 6 bits wrong at code 6; samples 1 and 4 read right. At
+  fs_cold all five read right with the flag clear.
+- Cause: not shown. The nominal run had the late-SEL failure of entry 63, and the search checks
+  row 15 right after writing it, so the samples' failures may be the same case; the nominal
+  window at ss_cold is also narrow (codes 5 to 7, the zeros failing below 5).
+- Fix: none yet beyond entry 63's decoder; the ss_cold samples are to be run again on it.
+- Run: `make macro-mismatch` (docs/macro_mismatch.md).
