@@ -228,7 +228,9 @@ against 0.60 uA at the specification's ff, 0.65 V, 70 C. The timing block's prec
 NAND3 loses to the off-leakage of its pfet_01v8_lvt pull-ups there, so PRE_N never falls
 (docs/failures.md entry 44); by their device figures, the cells' pfet_01v8_lvt pull-ups draw
 most of that standby. The specification does not name that crossing, so no row fails,
-but the case stands in signoff/pending (crossing_fs_hot). Elsewhere the smallest swing was
+but the case stands in signoff/pending (crossing_fs_hot). On the present cell (nfet_01v8 and
+pfet_01v8 latch) only standby was run again at the crossings (commit d15ec6d, docs/crossings.md):
+0.911 uA from VDD and 0.919 uA with VDDD at fs, 0.55 V, 70 C, and 0.254 uA at ff, 0.55 V, 70 C. Elsewhere the smallest swing was
 52.2% of VDD (ff, 0.55 V, 70 C, high passives) and the slowest write 97.7 ns (ss_cold with low
 passives).
 
