@@ -265,9 +265,11 @@ clean-clone sign-off run is named in the README.
        60); write through pfet_01v8_lvt 0.84/0.35 access devices on WWLB, idle at VDDD and active
        at VSS, from a per-row shift in the row driver
      - closed at the five corners: write 3.4 to 114.7 ns (ss_cold the worst) with the real row
-       driver, write driver, dummy row and the drawn column's wire; standby 0.112 uA at ff_hot,
-       0.129 uA with the level shifters' VDDD (development runs of the write and standby
-       benches); hold margin and the hot crossings below and in the README's run
+       driver, write driver, dummy row and the drawn column's wire (development runs); standby
+       0.255 uA at ff_hot, 0.271 uA with the level shifters' VDDD (clean-clone run of d89674f,
+       the decoder of failures 63 included); hold margin 186.8 mV at mean minus three sigma
+       (development run);
+       standby 0.911 uA at fs, 0.55 V, 70 C (docs/crossings.md)
    * - D2
      - the macro under mismatch failed at ss_cold and the slice's swing at fs_cold fell below 40%
        in five samples of ten; the 0.6/0.35 read stack spreads 18%
@@ -307,8 +309,9 @@ clean-clone sign-off run is named in the README.
      - write-bitline pull-downs and other single devices holding a rail in standby would leak
      - write driver's three-high stack kept; the row driver's and the dummy row's WWLB stages
        stacked; the shifter's hvt keeper stays single, as in lvlup (5.5 pA at ff_hot)
-     - standby bench at ff_hot: 0.112 uA from VDD, 0.129 uA with VDDD (development run); one
-       parked row driver's operating point at ff_hot (failures 62)
+     - standby bench at ff_hot: 0.255 uA from VDD, 0.271 uA with VDDD (clean-clone run of
+       d89674f; 0.112 uA before the decoder's stronger inverters of failures 63); one parked row
+       driver's operating point at ff_hot (failures 62)
    * - W5
      - the larger read stack loads RWL about three times as much
      - RWL pull-up 1.5/0.35 and 1.8/0.5 on RVDD, pull-down 4/0.35; rvdd header 48 um and decap

@@ -809,3 +809,27 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   window at ss_cold is also narrow (codes 5 to 7, the zeros failing below 5).
 - Fix: none yet beyond entry 63's decoder; the ss_cold samples are to be run again on it.
 - Run: `make macro-mismatch` (docs/macro_mismatch.md).
+
+## 65. The all-ones word reads as zeros at sf_cold
+- Symptom: the macro at sf_cold (nominal devices, present cell, commit d15ec6d) read word 5 as
+  0x0000 after writing 0xFFFF, 16 bits wrong; every other read was right, with trim code 3 from
+  a window of 1 to 6. The read slice at sf_cold swings 99.5% of VDD, and the write bench writes
+  at sf_cold in 44.8 ns, so neither bench shows it.
+- Cause, from the run's waveforms: the cells hold the ones (all 16 bitlines fall during the
+  read), but at SENSE, 480 ns after CLK, they are still at about 0.26 V, against 0.15 V for a
+  one in the 0x5555 read, while VGND has fallen faster than in any other read (0.27 V 400 ns
+  after CLK against 0.40 V for 0x0000 and 0x5555). With VGND near ground, the one's stage 1
+  (gate RBL, source VGND) sees 0.26 V of drive, on which a fast nfet_01v8_lvt at sf conducts,
+  so the one reads as a zero (inferred from these levels; stage 1's own node was not saved). VGND
+  depends on the word: the search checks its code with 0xAAAA and 0x5555, whose zeros load
+  VGND, so the code it picks is too strong for a word without zeros. The row's all-ones RWL
+  load (the heaviest) also slows the bitlines there. Not yet shown by a bench of its own.
+- Fix: none yet. Candidates: the search's ones pass on 0xFFFF and its zeros pass on 0x0000, the
+  words that set each edge at its worst; or VGND made independent of the data (its decap
+  against the 16 stage-1 loads). Either changes the window at every corner and needs the macro
+  and window benches at all five.
+- The clean-clone run of d89674f gives the same 16 bits at sf_cold, and its window bench finds
+  one good code there (code 1; 6 codes at tt, ss_cold and fs_cold, 4 at ff_hot): the ones fail
+  from code 2 up at sf_cold, the same case seen from the trim side.
+- Run: `signoff sim signoff/sram.toml macro --corner sf_cold` (development run on d15ec6d);
+  `bash .ci/run` on a clean clone of d89674f.
