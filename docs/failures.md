@@ -833,3 +833,12 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   from code 2 up at sf_cold, the same case seen from the trim side.
 - Run: `signoff sim signoff/sram.toml macro --corner sf_cold` (development run on d15ec6d);
   `bash .ci/run` on a clean clone of d89674f.
+
+## 66. The short_read_stack case no longer draws
+- Symptom: in the clean-clone run of d89674f the planted read stack at L 0.15 was not caught:
+  layout/column.py refused to draw the cell ("bitcell: MP10 sits too high for the n-tap"), and a
+  build that fails is no catch.
+- Cause: the redrawn cell places MP10 from the read column's height; with three read lengths of
+  0.15 um the read column is shorter than the latch and MP10's computed place overruns the n-tap.
+- Fix: none yet: the generator must place MP10 from the taller of the latch and the read column.
+- Run: `bash .ci/run` on a clean clone of d89674f (sram faults, 87 minutes in all).
