@@ -374,7 +374,7 @@ def bitcell_plan():
     p["nw10_bot"] = min(p["yp"], p["mp10_y"][0]) - NW_ENC
     if p["nw_bot"] < p["yn_top"] + NW_NDIFF:
         sys.exit("bitcell: the latch's well does not clear the pull-downs")
-    if p["mp10_y"][1] > h - TAP_HALF - DIFF_SP:
+    if p["mp10_y"][1] > h - TAP_HALF - DIFF_SP + 1e-9:   # y10_max may meet it exactly
         sys.exit("bitcell: MP10 sits too high for the n-tap")
     # psdm reaches down to MP10, at least its own width
     p["psdm_bot"] = min(p["mp10_y"][0] - IMP_ENC, p["yp"] - IMP_ENC - 0.38)

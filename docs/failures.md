@@ -840,5 +840,12 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   build that fails is no catch.
 - Cause: the redrawn cell places MP10 from the read column's height; with three read lengths of
   0.15 um the read column is shorter than the latch and MP10's computed place overruns the n-tap.
-- Fix: none yet: the generator must place MP10 from the taller of the latch and the read column.
-- Run: `bash .ci/run` on a clean clone of d89674f (sram faults, 87 minutes in all).
+- Cause, found by printing the plan: MP10's place is computed to meet the n-tap's clearance
+  exactly (3.175 um against 3.1749999999999994 in floating point), and the check had no
+  tolerance, unlike the generator's other checks.
+- Fix: the check allows 1e-9 um. With the patch applied to a copy, layout/column.py draws the
+  cell at 7.260 x 3.575 um and the swing bench at ss_cold gives 11.5% of VDD against the 40%
+  limit, so bitline_swing fails as the case expects.
+- Run: `bash .ci/run` on a clean clone of d89674f (sram faults, 87 minutes in all); the
+  patched copy's `python3 layout/column.py` and `signoff sim signoff/sram.toml swing --corner
+  ss_cold --samples 0` (development runs).
