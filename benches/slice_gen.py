@@ -46,8 +46,8 @@ XLT1 TRIM1 pre_n ltrim1 ltrim1_n VDD VSS inlatch
 XLT2 TRIM2 pre_n ltrim2 ltrim2_n VDD VSS inlatch
 XTM CLK SLEEP lre lwe pre_n rwld tbl pre_n wlenr wlenw sense park rvdd VDD VSS timing
 XWL0 lsel wlenr wlenw rwl0 wwlb0 rvdd VDD VDDD VSS wldrv
-XDR wlenr wlenw rwld rvdd VDD VDDD VSS dummyrow
-XRPT rwld pre_n park ltrim2 ltrim1 ltrim0 rvdd vgnd VDD VSS replica scale=2
+XDR wlenr wlenw rwld drwl rvdd VDD VDDD VSS dummyrow
+XRPT drwl pre_n park ltrim2 ltrim1 ltrim0 rvdd vgnd VDD VSS replica scale=2
 XRPS0 rwld pre_n park VSS VDD VSS rvdd tbl VDD VSS replica scale=1 pitches=84
 XRPS1 rwld pre_n park VSS VDD VSS rvdd tbl VDD VSS replica scale=1 pitches=84
 XRPS2 rwld pre_n park VSS VDD VSS rvdd tbl VDD VSS replica scale=1 pitches=84

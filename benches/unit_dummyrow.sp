@@ -46,16 +46,16 @@ XISEL s_sel sel vdd 0 benchinv
 XIWR s_wr wlenr vdd 0 benchinv wp=2 wn=1
 XIWW s_ww wlenw vdd 0 benchinv wp=4 wn=4
 
-XDUT wlenr wlenw rwld rvdd vdut vdutd 0 dummyrow
+XDUT wlenr wlenw rwld drwl rvdd vdut vdutd 0 dummyrow
 
-* RWLD's replicas: the trim replica at scale 4 (code 4) on VGND with its MIM decap, and the four
-* timing replicas, as in the core
-XRPT rwld pre_n park vdd 0 0 rvdd vgnd vdd 0 replica scale=4
+* the replicas as in the core: the trim replica (scale 2, code 4) on the dummy read wordline, VGND
+* with its MIM decap, and the four timing replicas on RWLD
+XRPT drwl pre_n park vdd 0 0 rvdd vgnd vdd 0 replica scale=2
 XRPS0 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XRPS1 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XRPS2 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XRPS3 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
-XCVG vgnd 0 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+XCVG vgnd 0 sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
 * reference: the selected row's driver; its 16 cells hold 1, so every read port discharges its
 * bitline while RWL rises (the slowest row)
@@ -754,17 +754,21 @@ CwWL15 wwlbi14 0 {cwire*1.9f*16}
 .ic v(xdut.xl13.q)={vdd} v(xdut.xl13.qb)=0
 .ic v(xdut.xl14.q)={vdd} v(xdut.xl14.qb)=0
 .ic v(xdut.xl15.q)={vdd} v(xdut.xl15.qb)=0
-.save v(wlenr) v(wlenw) v(rwl) v(wwlb) v(rwld) v(xdut.drwl) v(xdut.dwwlb) v(xwl.rn) v(xdut.ed) i(vdut) i(vdutd)
+.save v(wlenr) v(wlenw) v(rwl) v(wwlb) v(rwld) v(drwl) v(vgnd) v(xdut.dwwlb) v(xwl.rn) v(xdut.ed) i(vdut) i(vdutd)
 
 .control
 tran 1n 8u
 let half = 0.5*vddc
 let halfd = 0.5*vdddc
+let v80 = 0.8*vddc
 meas tran t_rr when v(wlenr)=$&half rise=1
 meas tran t_rf when v(wlenr)=$&half fall=1
 meas tran t_rwlr when v(rwl)=$&half rise=1
 meas tran t_rwlf when v(rwl)=$&half fall=1
 meas tran t_dr when v(rwld)=$&half rise=1
+meas tran t_ddr when v(drwl)=$&half rise=1
+meas tran t_dd8 when v(drwl)=$&v80 rise=1
+meas tran t_rw8 when v(rwl)=$&v80 rise=1
 meas tran t_df when v(rwld)=$&half fall=1
 meas tran t_wr when v(wlenw)=$&half rise=1
 meas tran t_wf when v(wlenw)=$&half fall=1
@@ -781,8 +785,10 @@ let rwld_fall_lag_ns = (t_df - t_rwlf)*1e9
 let rwld_w_ns = (t_dwr - t_wr)*1e9
 let wwlb_fall_ns = (t_wwlbf - t_wr)*1e9
 let rwld_wfall_lag_ns = (t_dwf - t_wwlbr)*1e9
+let drwl_lag_ns = (t_ddr - t_rwlr)*1e9
+let drwl_lag80_ns = (t_dd8 - t_rw8)*1e9
 let standby_na = -i_sb*1e9
 let standby_vddd_na = -i_sbd*1e9
-print rwld_ns rwl_ns track_pct rwld_fall_lag_ns rwld_w_ns wwlb_fall_ns rwld_wfall_lag_ns standby_na standby_vddd_na
+print drwl_lag_ns drwl_lag80_ns rwld_ns rwl_ns track_pct rwld_fall_lag_ns rwld_w_ns wwlb_fall_ns rwld_wfall_lag_ns standby_na standby_vddd_na
 .endc
 .end

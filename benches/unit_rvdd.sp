@@ -61,10 +61,10 @@ XWI11 0 wlenr wlenw rwli11 wwlbi11 rvdd vdd vddd 0 wldrv
 XWI12 0 wlenr wlenw rwli12 wwlbi12 rvdd vdd vddd 0 wldrv
 XWI13 0 wlenr wlenw rwli13 wwlbi13 rvdd vdd vddd 0 wldrv
 XWI14 0 wlenr wlenw rwli14 wwlbi14 rvdd vdd vddd 0 wldrv
-XDR wlenr wlenw rwld rvdd vdd vddd 0 dummyrow
-* RWLD's replicas: the trim replica at scale 4 (code 4) on VGND with its MIM decap, and the four
-* timing replicas, as in the core
-XRPT rwld pre_n park vdd 0 0 rvdd vgnd vdd 0 replica scale=4
+XDR wlenr wlenw rwld drwl rvdd vdd vddd 0 dummyrow
+* the replicas as in the core: the trim replica (scale 2, code 4) on the dummy read wordline, VGND
+* with its MIM decap, and the four timing replicas on RWLD
+XRPT drwl pre_n park vdd 0 0 rvdd vgnd vdd 0 replica scale=2
 XRPS0 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XRPS1 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XRPS2 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84

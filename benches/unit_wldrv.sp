@@ -110,10 +110,11 @@ XWI14 0 wlenr wlenw rwli14 wwlbi14 rvdd vdut vdutd 0 wldrv
 CwRI14 rwli14 0 {cwire*2.3f*16}
 CwWI14 wwlbi14 0 {cwire*2.2f*16}
 
-XDR wlenr wlenw rwld rvdd vdut vdutd 0 dummyrow
-* RWLD's loads: the trim replica at scale 2 and four timing replicas, as in the core (VGND with
-* its MIM decap), and the 16 write drivers' hold devices with their write bitlines
-XRPT rwld pre_n park vdd 0 0 rvdd vgnd vdd 0 replica scale=2
+XDR wlenr wlenw rwld drwl rvdd vdut vdutd 0 dummyrow
+* the replicas as in the core: the trim replica at scale 2 on the dummy read wordline (VGND with
+* its MIM decap), and on RWLD four timing replicas and the 16 write drivers' hold devices with
+* their write bitlines
+XRPT drwl pre_n park vdd 0 0 rvdd vgnd vdd 0 replica scale=2
 XRPS0 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XRPS1 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XRPS2 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84

@@ -57,9 +57,10 @@ XWI12 0 0 wlenw rwli12 wwlbi12 rvdd vdd vddd 0 wldrv
 XWI13 0 0 wlenw rwli13 wwlbi13 rvdd vdd vddd 0 wldrv
 XWI14 0 0 wlenw rwli14 wwlbi14 rvdd vdd vddd 0 wldrv
 
-* dummy row, with both replicas on RWLD beside the write drivers' hold devices
-XDR 0 wlenw rwld rvdd vdd vddd 0 dummyrow
-XRPT rwld pre_n 0 vdd 0 0 rvdd vgnd vdd 0 replica scale=2
+* dummy row, the trim replica on its read wordline and the timing replicas on RWLD beside the
+* write drivers' hold devices
+XDR 0 wlenw rwld drwl rvdd vdd vddd 0 dummyrow
+XRPT drwl pre_n 0 vdd 0 0 rvdd vgnd vdd 0 replica scale=2
 XRPS0 rwld pre_n 0 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XRPS1 rwld pre_n 0 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XRPS2 rwld pre_n 0 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84

@@ -263,8 +263,8 @@ XLWE p_lo pre_n lwe lwe_n vdd 0 inlatch
 XLSEL p_hi pre_n lsel lsel_n vdd 0 inlatch
 XTM p_clk p_lo lre lwe pre_n rwld tbl pre_n wlenr wlenw sense park rvdd vdd 0 timing
 XWL0 lsel wlenr wlenw rwl0 wwlb0 rvdd vdd vddd 0 wldrv
-XDR wlenr wlenw rwld rvdd vdd vddd 0 dummyrow
-XRPT rwld pre_n park vdd 0 0 rvdd vgnd vdd 0 replica scale=2
+XDR wlenr wlenw rwld drwl rvdd vdd vddd 0 dummyrow
+XRPT drwl pre_n park vdd 0 0 rvdd vgnd vdd 0 replica scale=2
 XRPS0 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XRPS1 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84
 XRPS2 rwld pre_n park 0 vdd 0 rvdd tbl vdd 0 replica scale=1 pitches=84

@@ -14,9 +14,10 @@
 //   v_zero  = vdd - (i_cell_zero + n_other * i_leak_high) * t_cell / c_rbl
 //               n_other = bitline_cells + off_ports - 1; an idle port's current is the same
 //               whatever its data, so the other ports set both levels the same way
-//   v_vgnd  = vdd - i_vgnd[trim] * t_eval / (c_vgnd + zeros * c_o1)
-//               the trim replica discharges VGND through its port and the 1-2-4 legs; each
-//               buffer reading a zero ties its stage-1 output to VGND
+//   v_vgnd  = vdd - i_vgnd[trim] * t_cell / (c_vgnd + zeros * c_o1)
+//               the trim replica discharges VGND through its port and the 1-2-4 legs from
+//               the dummy row's read wordline, which rises as a row's, so for t_cell as the
+//               cells; each buffer reading a zero ties its stage-1 output to VGND
 //   v_trip  = trip_base + trip_slope * v_vgnd
 //   bit     = 1 when its bitline is below v_trip at SENSE, else 0
 //   access  = t_clk_wlen + (t_wordline + t_eval) + t_capture + t_lvlup
@@ -183,7 +184,7 @@ module sram_model (
 
   // VGND at SENSE for a trim code and the number of buffers reading a zero
   function automatic real vgnd_at_sense(input int code, input int zeros);
-    return floor0(vdd - i_vgnd[code] * t_eval / (c_vgnd + zeros * c_o1));
+    return floor0(vdd - i_vgnd[code] * t_cell / (c_vgnd + zeros * c_o1));
   endfunction
 
   function automatic real trip_at(input real v_vgnd);

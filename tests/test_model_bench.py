@@ -249,6 +249,16 @@ def test_model_window(model_exe, tmp_path):
     assert errors[3] == (0, 0)
 
 
+def test_model_vgnd_falls_from_the_rows_wordline(model_exe, tmp_path):
+    # the trim replica's wordline rises as a row's, so VGND falls for t_cell = t_eval +
+    # t_row_lead: 100 ns of lead takes code 0's VGND down to 0.472 V, and its zeros read right
+    res = run_model(model_exe, tmp_path, text_of(dict(GOOD, t_row_lead=100e-9)), mode="window")
+    assert res.returncode == 0, res.stdout + res.stderr
+    errors = mb.window.parse("\n".join(x for x in res.stdout.splitlines()
+                                       if x.startswith("errors_")))
+    assert errors[0] == (0, 0)
+
+
 @pytest.mark.parametrize("edit", [
     lambda t: t.replace("t_lvlup_fall 2.5e-08\n", ""),          # a name missing
     lambda t: t + "i_cell_typo 1e-6\n",                         # an unknown name

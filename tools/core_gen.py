@@ -51,10 +51,11 @@ def main():
     w(f"XDEC la3 la2 la1 la0 {sels} VDD VSS rowdec")
     for r in range(ROWS):
         w(f"XWL{r} sel{r} wlenr wlenw rwl{r} wwlb{r} rvdd VDD VDDD VSS wldrv")
-    w("XDR wlenr wlenw rwld rvdd VDD VDDD VSS dummyrow")
+    w("XDR wlenr wlenw rwld drwl rvdd VDD VDDD VSS dummyrow")
     w("")
-    w("* replicas: trim (its bitline is the read buffers' VGND) and timing (fixed code, into SENSE)")
-    w("XRPT rwld pre_n park ltrim2 ltrim1 ltrim0 rvdd vgnd VDD VSS replica scale=2")
+    w("* replicas: trim (its bitline is the read buffers' VGND), on the dummy read wordline so that")
+    w("* VGND starts falling with the cells' bitlines, and timing (fixed code, into SENSE) on RWLD")
+    w("XRPT drwl pre_n park ltrim2 ltrim1 ltrim0 rvdd vgnd VDD VSS replica scale=2")
     t = ["VDD" if (TIMING_CODE >> b) & 1 else "VSS" for b in (2, 1, 0)]
     for i in range(TIMING_COPIES):
         w(f"XRPS{i} rwld pre_n park {t[0]} {t[1]} {t[2]} rvdd tbl VDD VSS replica scale=1 "

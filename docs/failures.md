@@ -824,15 +824,30 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   depends on the word: the search checks its code with 0xAAAA and 0x5555, whose zeros load
   VGND, so the code it picks is too strong for a word without zeros. The row's all-ones RWL
   load (the heaviest) also slows the bitlines there. Not yet shown by a bench of its own.
-- Fix: none yet. Candidates: the search's ones pass on 0xFFFF and its zeros pass on 0x0000, the
-  words that set each edge at its worst; or VGND made independent of the data (its decap
-  against the 16 stage-1 loads). Either changes the window at every corner and needs the macro
-  and window benches at all five.
 - The clean-clone run of d89674f gives the same 16 bits at sf_cold, and its window bench finds
   one good code there (code 1; 6 codes at tt, ss_cold and fs_cold, 4 at ff_hot): the ones fail
   from code 2 up at sf_cold, the same case seen from the trim side.
+- Cause, from a window bench at sf_cold with the nodes saved (codes 1 to 3): the ones' reads are
+  not slow in themselves; VGND starts falling 50 ns before a one's bitline. The trim replica
+  hung on RWLD, which the dummy row's NOR4 raises from the enables ahead of a row's RWL (at 0.3
+  to 0.45 V RWLD led RWL by about 50 ns), and with both falling at about 5 mV/ns VGND was at
+  0.04 V while the one's bitline was still at 0.39 V: stage 1 saw 0.35 V of drive and o1 fell
+  to 0.41 V at code 2 and 0.11 V at code 3, where stage 2 flipped. The data dependence of the
+  first reading (no zeros to load VGND) only adds to it.
+- Fix: the trim replica hangs on the dummy row's own read wordline (DRWL, a new port of
+  dummyrow), which the row driver raises as a row's; 7 of the dummy row's 16 cells stay on it,
+  so with the replica's 18 read gates it carries a row's 32 (unit bench: DRWL within 4 to 7 ns
+  of a row's RWL at half of VDD at fs_cold and sf_cold). The timing replicas stay on RWLD, so
+  SENSE does not move (swing 66.5% at fs_cold, 67.1 before). The model's VGND falls for t_cell,
+  as the cells', in place of t_eval.
+- Result (development runs of signoff sim on the change): windows 5 codes at tt, 6 at ss_cold, 5
+  at ff_hot, fs_cold and sf_cold (codes 3 to 7 at sf_cold; the ones now fail at no code); macro
+  at sf_cold 0 errors, code 4 from a search window of 1 to 7, flag clear; at fs_cold 0 errors,
+  code 5; timing overlap 0 and ck_return 2.21 at ss_cold, 4.13 at fs_cold; write 46.9 ns at
+  fs_cold; model window 7 codes and agreement 5.1% at tt, 1.7% at sf_cold.
 - Run: `signoff sim signoff/sram.toml macro --corner sf_cold` (development run on d15ec6d);
-  `bash .ci/run` on a clean clone of d89674f.
+  `bash .ci/run` on a clean clone of d89674f; the window, macro, swing, timing, write and model
+  benches named above on the change (development runs), and benches/unit_dummyrow.sp.
 
 ## 66. The short_read_stack case no longer draws
 - Symptom: in the clean-clone run of d89674f the planted read stack at L 0.15 was not caught:

@@ -6,7 +6,8 @@ behavioural core (tests/rtl/core_model.sv), so rtl/sram_ctrl.sv runs on it in Ic
 fallen from VDD to its detector's trip under the line's current; by then each data bitline has
 fallen under its cell's read current, or only under the ports' leakage for a zero, against its
 capacitance; VGND has fallen under the trim replica's current for the code, loaded by every
-stage-1 output that reads a zero; a bit reads 1 when its bitline is below the buffer's trip at
+stage-1 output that reads a zero, for as long as the cells (the trim replica hangs on the dummy
+row's read wordline, which rises as a row's); a bit reads 1 when its bitline is below the buffer's trip at
 that VGND. Read access is CLK to WLEN, plus WLEN to RWLD, the timing line and the detector, plus
 the capture and the level shifter of the edge Q makes. q changes at CLK rise plus that access.
 
