@@ -31,7 +31,7 @@ Design review of the plan
    * - R2
      - a sense at CLK fall lets every code pass
      - window bench (own row trim_window): codes 0 to 7 on the whole core, printing how many codes fail each way; SENSE from a fixed-code timing replica
-     - open: at tt zeros fail at codes 0 to 2 and codes 3 to 7 pass, but no code fails ones, so only one edge of the window shows; other corners in the sign-off run
+     - open: zeros fail at the low codes and codes 3 to 7 pass at tt, ff_hot, fs_cold and sf_cold (2 to 7 at ss_cold), but no code fails ones, so only one edge of the window shows (development runs on 67b691d); before the trim replica moved to the dummy row's read wordline the ones failed from code 2 up at sf_cold and the window there was one code (failures 65); at sf_cold a zero after a ones read still fails at code 2 (failures 67)
    * - R3
      - stage 1 keeps state; only ones timed; glitches
      - readbuf resets stage 1 while PRE_N is low and captures after SENSE; the macro times rise and fall apart (access_rise_ns, access_fall_ns), counts Q edges beyond one a read (q_extra_edges) and reads 0x0000, 0xFFFF, 0x0000

@@ -864,3 +864,27 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
 - Run: `bash .ci/run` on a clean clone of d89674f (sram faults, 87 minutes in all); the
   patched copy's `python3 layout/column.py` and `signoff sim signoff/sram.toml swing --corner
   ss_cold --samples 0` (development runs).
+
+## 67. At sf_cold a zero read after a ones read fails at code 2, where codes 1 and 3 pass
+- Symptom: the window bench at sf_cold reads the zeros that follow the 0xFFFF read as ones at
+  code 0 and at code 2 (16 bits each), while codes 1 and 3 to 7 read right; the clean-clone run
+  of d89674f shows the same, and a window bench that starts at code 1 read code 2 right. The
+  window (codes 3 to 7) and the macro meet their rows; the case is in no row.
+- Cause, from the window bench at sf_cold with the read buffer's nodes saved (development run on
+  67b691d, column 0): the register clock's rising stages pull up from RVDD through
+  pfet_01v8_lvt 0.42/0.5, slow at the slow-PMOS corner, so ck rises 150 to 200 ns after ckb
+  falls. In that time both are low: the master's input n half (MA3, gate ckb) and its
+  feedback's n half (MF3, gate ck) are off and its feedback's p half (MF1, gate ckb) is on.
+  m1 had fallen to 0 V for the zero 200 ns before, but m2 rises through pfet_01v8_lvt 0.42/1
+  (15 nA at sf_cold) and was still at 0.2 V, so MF2 was on and pulled m1 back to 0.16 V; the
+  master then settled with m1 at 0.2 V and m2 at 0.28 V and the slave kept Q at 1. At code 1
+  m2 had reached 0.26 V when ckb fell and the master held. A race in the register, not in the
+  read path.
+- Attempt: the pull-ups of c2, c4 and ck at 0.42/0.35 (3.6 times the current at sf_cold, less
+  gate area). The window bench at sf_cold then failed the zeros at every code (window 0): ck
+  came soon after SENSE, before a zero's o2 had flipped. The clock's delay is what gives the
+  zeros their time, as the review's C9 and entries 46, 51 and 52 found. Not kept.
+- Next: leave the clock and close the race in the master: m2 faster (its pull-up), or the
+  feedback's p half switched from ck so it cannot close before the n half does.
+- Run: `signoff sim signoff/sram.toml window --corner sf_cold` with the nodes saved, on
+  67b691d and with the faster pull-ups (development runs).
