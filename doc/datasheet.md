@@ -33,7 +33,8 @@ simulated with the core.
 
 The controller registers every request at CLK fall and hands it to the core, which runs it in
 the CLK high phase that follows. The core's read buffers take their ground from VGND, the
-bitline of a trim replica whose strength the 3-bit trim code sets; four fixed-code timing
+bitline of a trim replica whose strength the 3-bit trim code sets, fired by the dummy row's own
+read wordline so that VGND starts falling with the cells' bitlines; four fixed-code timing
 replicas time SENSE. Q leaves the core through 16 level shifters and is not registered again
 by the controller.
 
