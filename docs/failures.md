@@ -808,7 +808,12 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   row 15 right after writing it, so the samples' failures may be the same case; the nominal
   window at ss_cold is also narrow (codes 5 to 7, the zeros failing below 5).
 - Fix: none yet beyond entry 63's decoder; the ss_cold samples are to be run again on it.
-- Run: `make macro-mismatch` (docs/macro_mismatch.md).
+- Run again on 67b691d (entry 63's decoder and entry 65's trim replica): the nominal and
+  samples 1, 4 and 5 read right (sample 5 had read 6 bits wrong); samples 2 and 3 fail as
+  before, so neither change is their cause. Their cause is still not shown; the search's window
+  at ss_cold (5 to 7, where the window bench passes 2 to 7) and the register's race of entry 67
+  are the suspects.
+- Run: `make macro-mismatch` (docs/macro_mismatch.md); its ss_cold runs again on 67b691d.
 
 ## 65. The all-ones word reads as zeros at sf_cold
 - Symptom: the macro at sf_cold (nominal devices, present cell, commit d15ec6d) read word 5 as
