@@ -98,8 +98,8 @@ XNE3 ed dwwl VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.12
 XNE4 ed DRWL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * RWLD carries four timing replicas, 36 read gates of 2/0.8 against a row's 32, the 16 write
 * drivers' hold gates (2/0.35) and about 166 um of wire, some 380 fF (estimate; 500 fF when the
-* trim replica was on it too). Pull-up pfet_01v8_lvt 5.8/0.35 on RVDD, 3.8 uA at sf_cold against the row's
-* 1.3 uA into 250 fF; pull-down nfet_01v8_lvt 9.3/0.35, 1.8 uA at fs_cold, so RWLD is down before
+* trim replica was on it too). Pull-up pfet_01v8_lvt 5.8/0.35 on RVDD, 3.8 uA at sf_cold
+* against the row's 1.3 uA into 250 fF; pull-down nfet_01v8_lvt 9.3/0.35, 1.8 uA at fs_cold, so RWLD is down before
 * the next precharge (timing bench, overlap_ns). Parked, RVDD and RWLD sit at VSS.
 XPD RWLD ed RVDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.8 l=0.35 as=1.682 ad=1.682 ps=12.18 pd=12.18
 XND RWLD ed VSS VSS sky130_fd_pr__nfet_01v8_lvt w=9.3 l=0.35 as=2.697 ad=2.697 ps=19.18 pd=19.18
