@@ -51,10 +51,11 @@ test-py: deps
 signoff-run: rtl layout
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$c || status=1; done; exit $$status
 
-# each block's shortest bench at the crossings outside the five corners (about 25 minutes with
-# three runs at a time; not part of CI): docs/crossings.md
+# the whole macro at fs and ff, 0.55 V, 70 C, and each block's shortest bench at the ten
+# crossings outside the five corners (about 5 CPU hours, an hour with six runs at a time; not
+# part of CI): docs/crossings.md
 crossings: rtl layout
-	$(PYTHON) tools/crossings.py -j 3
+	$(PYTHON) tools/crossings.py -j 6
 
 # the whole macro under mismatch, five seeds and the nominal devices at ss_cold and at fs_cold,
 # the corners of the slowest read current and of the smallest swing, six runs at a time (about

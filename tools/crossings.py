@@ -26,12 +26,20 @@ CROSSINGS = [
      "slow and cold transistors against passives at their low extreme"),
     ("ff_hot_highrc", "ff", 0.65, 70, "high", 1.11, 1.95,
      "fast and hot transistors against passives at their high extreme"),
+    ("sf_high_cold", "sf", 0.65, 0, None, 1.0, 1.6, "fast NMOS, slow PMOS, highest supply, cold"),
+    ("sf_high_hot", "sf", 0.65, 70, None, 1.0, 1.6, "fast NMOS, slow PMOS, highest supply, hot"),
+    ("fs_high_cold", "fs", 0.65, 0, None, 1.0, 1.95, "slow NMOS, fast PMOS, highest supply, cold"),
+    ("fs_high_hot", "fs", 0.65, 70, None, 1.0, 1.95, "slow NMOS, fast PMOS, highest supply, hot"),
 ]
 
 # the shortest bench of each block: the read slice (timing, replicas, column, read buffer, level
 # shifter, row driver, dummy row, input latches, rvdd), the write path, the cell's hold, and the
 # whole core for the timing interlocks and standby
 BENCHES = ["swing", "write", "snm", "timing", "standby"]
+
+# the whole macro, controller and search included, where its leakage is largest against its
+# slow side: slow NMOS with fast PMOS, and fast both, at the lowest supply and 70 C
+MACRO_CROSSINGS = ["fs_hot", "ff_low_hot"]
 
 
 def config_text():
@@ -61,7 +69,7 @@ def run_one(out, bench, corner):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("-j", type=int, default=3)
-    ap.add_argument("--benches", default=",".join(BENCHES))
+    ap.add_argument("--benches", default=",".join(["macro"] + BENCHES))
     ap.add_argument("--out", default="build/crossings")
     ap.add_argument("--doc", default="docs/crossings.md")
     args = ap.parse_args()
@@ -69,7 +77,10 @@ def main():
     with open(os.path.join(ROOT, args.out, "crossings.toml"), "w") as f:
         f.write(config_text())
 
-    jobs = [(b, c[0]) for b in args.benches.split(",") for c in CROSSINGS]
+    jobs = []
+    for bench in args.benches.split(","):
+        names = MACRO_CROSSINGS if bench == "macro" else [c[0] for c in CROSSINGS]
+        jobs += [(bench, name) for name in names]
     with ThreadPoolExecutor(args.j) as ex:
         results = list(ex.map(lambda bc: run_one(args.out, *bc), jobs))
 
@@ -80,7 +91,8 @@ def main():
     lines = ["# Crossings", "",
              f"The benches {', '.join(args.benches.split(','))} were run once at the crossings "
              "below, outside the five sign-off corners, by tools/crossings.py (`make crossings` "
-             f"runs {', '.join(BENCHES)}) with the cells and benches of commit "
+             f"runs macro at {' and '.join(MACRO_CROSSINGS)}, and {', '.join(BENCHES)} at every "
+             "crossing) with the cells and benches of commit "
              f"{commit}{' with uncommitted cells or benches' if dirty else ''}, "
              f"{datetime.date.today().isoformat()}. The tables are signoff's own, from "
              "schematic-level runs with the drawn column extracted. A row marked missed or not "

@@ -151,7 +151,8 @@ Longer runs are make targets outside CI, with their results recorded in docs/:
     make tables          # device tables (char/tables, docs/device-tables.md)
     make readport        # the read port's and the read buffer's stage-1 Monte Carlo
                          # (char/tables/readport_mc.csv, stage1_mc.csv, docs/read-port.md)
-    make crossings       # each block's shortest bench outside the five corners (docs/crossings.md)
+    make crossings       # the whole macro at fs and ff, 0.55 V, 70 C, and each block's shortest
+                         # bench at ten crossings outside the five corners (docs/crossings.md)
     make macro-mismatch  # the whole macro, five mismatch seeds and the nominal at ss_cold
                          # and fs_cold (docs/macro_mismatch.md)
     make window-mismatch # the whole core's trim window, five mismatch seeds at tt and
