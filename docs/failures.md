@@ -893,3 +893,21 @@ benches/unit_*.sp through a development configuration of `signoff sim`.
   feedback's p half switched from ck so it cannot close before the n half does.
 - Run: `signoff sim signoff/sram.toml window --corner sf_cold` with the nodes saved, on
   67b691d and with the faster pull-ups (development runs).
+
+## 68. CI time, attempt 3: where a whole-core run's time points go
+- Symptom: CI took 89 minutes on the clean-clone run of d36cf52 (entry 45), against 45.
+- Analysis: the macro run at tt of that CI run wrote 12,031 time points over its 172 us (43
+  cycles, 280 a cycle). 2,936 steps at the 50 ns limit cover 147 us of it; 7,937 steps under
+  5 ns cover under 10 us, all within 200 ns after a CLK rise (75 a cycle) or fall (78 a cycle)
+  and at the request slot, where the controller's outputs and the kit buffers on VDDD switch;
+  933 steps are under 0.1 ns. So the idle step limit costs about 68 points a cycle, a quarter,
+  and the edges three quarters: a coarser idle step would save at most a quarter and breaks
+  the driver's 100 ns tick (benches/drv/drv_cosim.sv), so it was not tried. In CPU minutes the
+  five macro runs (193), the five window runs (70), the two wake runs (66), lowv (35) and
+  timing (42) give about 465 over six lanes, 77 minutes at best; 45 minutes needs about 250.
+- Fix: open (signoff/pending ci_time). The runs cannot be cut without fewer whole-core cycles:
+  the wake sequence inside the macro run adds about 23 cycles to two macro runs (about 57
+  minutes each, longer than the whole limit), so it only helps with the macro run itself
+  shortened.
+- Run: the time points of build/signoff/sram/spec/macro/tt/macro_waves.txt of that CI run
+  (numpy over its time column), and the run folders' file times for the CPU minutes.
