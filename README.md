@@ -6,10 +6,10 @@ controller and user port on VDDD (1.6 to 1.95 V). The read buffers take their gr
 replica bitline (a virtual ground, VGND) whose strength a 3-bit trim sets; a start-up search in
 SystemVerilog finds the trim after reset and after every wake. Reads are self-timed by four
 fixed-code timing replicas on one line, whose detector senses that line at a transistor's source,
-so SENSE follows the read ports' own threshold from sf to fs. Retention: in standby the read
-ports, bitlines and their supply (RVDD) are parked at ground and the cells hold their data on
-VDD. One column (16 cells, precharge, park and read buffer) is drawn (layout/column.py) and
-its extraction stands in the read path of every bench.
+so SENSE follows the read ports' own threshold from sf to fs, except at fs, 0.55 V, 70 C, where
+it never fires. Retention: in standby the read ports, bitlines and their supply (RVDD) are parked
+at ground and the cells hold their data on VDD. One column (16 cells, precharge, park and read
+buffer) is drawn (layout/column.py) and its extraction stands in the read path of every bench.
 
 ```
  VDDD  CLK RST_N SLEEP A[3:0] WE RE D[15:0]                 Q[15:0] CAL_DONE CAL_FLAG ERR

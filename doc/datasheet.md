@@ -42,7 +42,7 @@ by the controller.
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
-| CLK | in | VDDD | Clock. Requests are taken at its fall; the core precharges while it is low and runs the access while it is high. The benches use a 4 us period with a 50% duty cycle. |
+| CLK | in | VDDD | Clock. Requests are taken at its fall; the core precharges while it is low and runs the access while it is high. The benches use a 4 us period with a 50% duty cycle. Its high phase must outlast the read access at every corner, because the controller takes the read word at the fall. |
 | RST_N | in | VDDD | Asynchronous reset, active low. Its release starts the calibration. |
 | SLEEP | in | VDDD | Standby request, taken at a CLK fall that launches no access; its release wakes the core and starts a new calibration. |
 | A[3:0] | in | VDDD | Word address, 0 to 14. Address 15 is the calibration word and is refused. |
@@ -70,6 +70,8 @@ The specification's ranges, as signoff/sram.limits.toml holds them:
 | VDD, core | 0.55 | 0.60 | 0.65 | V |
 | VDDD, controller and user port | 1.6 | 1.8 | 1.95 | V |
 | Temperature | 0 | 27 | 70 | C |
+
+The macro does not read or write at fs, 0.55 V, 70 C (signoff/pending, crossing_fs_hot).
 
 The sign-off judges every row at five corners within these ranges. cwire scales the
 schematics' estimated wire capacitances; the extracted column carries its own.
@@ -228,8 +230,8 @@ no read ends by itself and the timing bench measures nothing, and standby reache
 against 0.60 uA at the specification's ff, 0.65 V, 70 C. The timing block's precharge-request
 NAND3 loses to the off-leakage of its pfet_01v8_lvt pull-ups there, so PRE_N never falls
 (docs/failures.md entry 44); by their device figures, the cells' pfet_01v8_lvt pull-ups draw
-most of that standby. The specification does not name that crossing, so no row fails,
-but the case stands in signoff/pending (crossing_fs_hot). On the present cell (nfet_01v8 and
+most of that standby. That crossing is inside the specification's ranges, so the bitline swing,
+write and function rows fail there. The case stands in signoff/pending (crossing_fs_hot). On the present cell (nfet_01v8 and
 pfet_01v8 latch) only standby was run again at the crossings (commit d15ec6d, docs/crossings.md):
 0.911 uA from VDD and 0.919 uA with VDDD at fs, 0.55 V, 70 C, and 0.254 uA at ff, 0.55 V, 70 C. Elsewhere the smallest swing was
 52.2% of VDD (ff, 0.55 V, 70 C, high passives) and the slowest write 97.7 ns (ss_cold with low
