@@ -132,128 +132,142 @@ in build/signoff/NAME/spec/values.csv:
 
 In signoff/sram.toml, "schematic" means that the row's bench holds at least one block simulated
 from its schematic; every bench that holds a column simulates its extraction. The rows of
-signoff/column.toml are on the extracted column alone. The rows marked not measured had no bench
-in that run (the model, the logic bench and the flow; see signoff/pending). Energy is split in
-the macro bench into 1.72 pJ from VDD and 1.85 pJ from the level shifters' VDDD at tt (the same
-run); no figure splits it further by block.
+signoff/column.toml are on the extracted column alone. Every row was measured in this run. The
+macro bench splits the read energy at tt into 2.45 pJ from VDD and 0.58 pJ from the level
+shifters' VDDD (the same run); no figure splits it further by block.
 
 <!-- electrical table: written by tools/datasheet.py; edit that script, not this part -->
 
-Figures of the clean-clone run of 55b74b0, read from each configuration's spec/values.csv by tools/datasheet.py. Least and greatest are over the row's corners and samples; the typical value is the tt corner's, and a mean-minus-three-sigma row shows its mean. A row is met when every value of the run is within its limit.
+Figures of the clean-clone run of 30a5874, read from each configuration's spec/values.csv by tools/datasheet.py. Least and greatest are over the row's corners and samples; the typical value is the tt corner's, and a mean-minus-three-sigma row shows its mean. A row is met when every value of the run is within its limit.
 
 **sram (signoff/sram.toml)**
 
 | Row | Limit | Least | Typical (tt) | Greatest | Unit | Worst at | Result | Simulated from |
 |---|---|---|---|---|---|---|---|---|
 | Calibration, then a checkerboard and its inverse on four words, read back without error (typical) (`function_tt`) | at most 0 | 0 | 0 | 0 | bits | tt | met | schematic |
-| Read access, clock rise to the slowest data bit, with the extracted column (`read_access`) | at most 1000 | 1124.9 | — | 1124.9 | ns | ss_cold | missed | schematic |
-| Read bitline high minus low at the sense instant, worst data on the other 63 cells (`bitline_swing`) | at least 40 | 47.839 | 62.442 | 99.064 | % of VDD | fs_cold | met | schematic |
-| Hold static noise margin, mean minus three sigma under mismatch, at 0.55 V, tt, 70 C (`hold_snm`) | at least 60 | 83.595 | 135.1 (mean) | 186.61 | mV | tt temp=70 vdd=0.55, 3sigma of 50 samples | met | schematic |
-| Write without wordline boost, wordline rise to the slowest cell settled (`write_time`) | at most 200 | 8.404 | 18.625 | 152.9 | ns | sf_cold | met | schematic |
-| Standby current from VDD of the 256 cells, the replicas and the periphery, parked (`standby`) | at most 1 | 0.56972 | — | 0.56972 | uA | ff_hot | met | schematic |
+| Read access, clock rise to the slowest data bit, with the extracted column (`read_access`) | at most 1000 | 890.31 | — | 890.31 | ns | ss_cold | met | schematic |
+| Read bitline high minus low at the sense instant, worst data on the other 63 cells (`bitline_swing`) | at least 40 | 63.987 | 69.531 | 100.62 | % of VDD | ff_hot | met | schematic |
+| Hold static noise margin, mean minus three sigma under mismatch, at 0.55 V, tt, 70 C (`hold_snm`) | at least 60 | 186.84 | 208.62 (mean) | 230.4 | mV | tt temp=70 vdd=0.55, 3sigma of 50 samples | met | schematic |
+| Write without wordline boost, wordline rise to the slowest cell settled (`write_time`) | at most 200 | 3.367 | 13.249 | 114.63 | ns | ss_cold | met | schematic |
+| Standby current from VDD of the 256 cells, the replicas and the periphery, parked (`standby`) | at most 1 | 0.25523 | — | 0.25523 | uA | ff_hot | met | schematic |
 | Calibration settles within 16 cycles (`cal_cycles`) | at most 16 | 15 | 15 | 15 | cycles | tt | met | schematic |
 | Calibration flag clear at the end of the search (`cal_flag`) | at most 0 | 0 | 0 | 0 |  | tt | met | schematic |
 | After calibration, a checkerboard and its inverse on four words read back without error (`function`) | at most 0 | 0 | 0 | 0 | bits | tt | met | schematic |
-| Read energy per 16-bit word at 0.6 V, tt, 27 C: VDD, and the level shifters' share of VDDD (`read_energy`) | at most 2 | 2.23 | 2.23 | 2.23 | pJ | tt | missed | schematic |
-| Real-number model against the transistors on read access (`model_agreement`) | at most 15 | 0.89815 | 3.2751 | 3.2751 | % | tt | met | schematic |
+| Read energy per 16-bit word at 0.6 V, tt, 27 C: VDD, and the level shifters' share of VDDD (`read_energy`) | at most 2 | 3.0345 | 3.0345 | 3.0345 | pJ | tt | missed | schematic |
+| Real-number model against the transistors on read access (`model_agreement`) | at most 15 | 1.1027 | 5.0616 | 5.0616 | % | tt | met | schematic |
 | Self-checking bench of the calibration logic around the model (`logic_bench`) | at most 0 | 0 | 0 | 0 |  | tt | met | configured netlists |
 | Reset test in Icarus: outputs that are unknown after reset (`logic_reset`) | at most 0 | 0 | 0 | 0 |  | tt | met | configured netlists |
 | The logic through the kit's stock OpenROAD flow: routing violations (`logic_routed`) | at most 0 | 0 | 0 | 0 |  | tt | met | configured netlists |
 | Worst setup slack of the routed logic at the slow and fast corners, 5% derate (`logic_setup`) | at least 0 | 991.7 | 991.7 | 991.7 | ns | tt | met | configured netlists |
 | Worst hold slack of the routed logic at the slow and fast corners, 5% derate (`logic_hold`) | at least 0 | 0.253 | 0.253 | 0.253 | ns | tt | met | configured netlists |
 | A correct read at 0.45 V, typical (`low_voltage_read`) | at most 0 | 0 | 0 | 0 | bits | tt vdd=0.45 | met (stretch) | schematic |
-| Read access at 0.45 V, typical (`low_voltage_access`) | at most 5000 | 1513.2 | 1513.2 | 1513.2 | ns | tt vdd=0.45 | met (stretch) | schematic |
-| Both read-bitline levels at SENSE move at most 1% of VDD between all-0 and all-1 neighbours (design review R10) (`level_shift`) | at most 1 | 1.8182e-05 | 8.3333e-05 | 0.00029091 | % of VDD | sf_cold | met | schematic |
-| Adjacent trim codes among 1 to 7 that read 0x0000 and 0xFFFF on every bit, all 16 read buffers carrying the word (R2) (`trim_window`) | at least 3 | 4 | 5 | 5 | codes | ss_cold | met | schematic |
+| Read access at 0.45 V, typical (`low_voltage_access`) | at most 5000 | 1260.7 | 1260.7 | 1260.7 | ns | tt vdd=0.45 | met (stretch) | schematic |
+| Both read-bitline levels at SENSE move at most 1% of VDD between all-0 and all-1 neighbours (design review R10) (`level_shift`) | at most 1 | 5.4545e-05 | 0.00011667 | 0.00015273 | % of VDD | ss_cold | met | schematic |
+| Adjacent trim codes among 1 to 7 that read 0x0000 and 0xFFFF on every bit, all 16 read buffers carrying the word (R2) (`trim_window`) | at least 3 | 5 | 5 | 6 | codes | tt | met | schematic |
 | No error after a write with SLEEP asked, standby, wake, a new search and the words read back (R5) (`wake`) | at most 0 | 0 | — | 0 | errors | ss_cold | met | schematic |
-| The read buffers' register clock back below 10% of VDD before the next precharge ends: the precharge phase over the time from its start to the clock low, the least over the bench's reads (`ck_return`) | at least 2 | 2.1377 | 19.998 | 71.928 |  | ss_cold | met | schematic |
+| The read buffers' register clock back below 10% of VDD before the next precharge ends: the precharge phase over the time from its start to the clock low, the least over the bench's reads (`ck_return`) | at least 2 | 2.2051 | 20.748 | 73.63 |  | ss_cold | met | schematic |
 | Time the precharge is on while a wordline or RWLD is above 10% of VDD (R1, R15) (`timing_overlap`) | at most 0 | 0 | 0 | 0 | ns | tt | met | schematic |
-| Read bitline swing at SENSE on the read slice under mismatch, every sample of ten (fixed seeds) (`swing_mismatch`) | at least 40 | 29.48 | — | 48.782 | % of VDD | fs_cold sample 8 | missed | schematic |
-| Standby current from VDD plus the level shifters' VDDD current, parked (second review, standby case) (`standby_total`) | at most 1 | 0.57493 | — | 0.57493 | uA | ff_hot | met | schematic |
-| The real-number model's trim window: adjacent codes among 1 to 7 that read 15 fixed-seed random words and their complements without error (`model_window`) | at least 3 | 6 | 7 | 7 | codes | fs_cold | met | schematic |
-| The model with 128 cells on a bitline, its timing line grown with it: bitline swing at SENSE (`model_swing128`) | at least 40 | 50.444 | 50.444 | 88.696 | % of VDD | tt | met (stretch) | schematic |
-| The model with 128 cells on a bitline, its timing line grown with it: read access (`model_access128`) | at most 1000 | 1533.4 | — | 1533.4 | ns | ss_cold | missed (stretch) | schematic |
-| The lowest of the 16 read bitlines and VGND at the CLK rise after the 0xFFFF read (design review R9) (`precharge_restore`) | at least 90 | 98.85 | 99.96 | 99.99 | % of VDD | ff_hot | met | schematic |
-| The plan's budget: CLK rise to WLENR at 50% of VDD, the marked read of the macro (`stage_clk_wlen`) | at most 80 | 9.34 | 22.94 | 157.77 | ns | sf_cold | missed (stretch) | schematic |
-| The plan's budget: WLENR to SENSE, the far-end wordline and the bitline, the marked read of the macro (`stage_wlen_sense`) | at most 550 | 22.82 | 71.29 | 716.77 | ns | fs_cold | missed (stretch) | schematic |
-| The plan's budget: SENSE to the slowest user Q bit, capture and level shifter, the marked read of the macro (`stage_sense_q`) | at most 150 | 20.55 | 60.62 | 693.16 | ns | sf_cold | missed (stretch) | schematic |
+| Read bitline swing at SENSE on the read slice under mismatch, every sample of ten (fixed seeds) (`swing_mismatch`) | at least 40 | 54.558 | — | 71.292 | % of VDD | fs_cold sample 6 | met | schematic |
+| Standby current from VDD plus the level shifters' VDDD current, parked (second review, standby case) (`standby_total`) | at most 1 | 0.27272 | — | 0.27272 | uA | ff_hot | met | schematic |
+| The real-number model's trim window: adjacent codes among 1 to 7 that read 15 fixed-seed random words and their complements without error (`model_window`) | at least 3 | 7 | 7 | 7 | codes | tt | met | schematic |
+| The model with 128 cells on a bitline, its timing line grown with it: bitline swing at SENSE (`model_swing128`) | at least 40 | 55.547 | 56.313 | 99.048 | % of VDD | ff_hot | met (stretch) | schematic |
+| The model with 128 cells on a bitline, its timing line grown with it: read access (`model_access128`) | at most 1000 | 1069.6 | — | 1069.6 | ns | ss_cold | missed (stretch) | schematic |
+| The lowest of the 16 read bitlines and VGND at the CLK rise after the 0xFFFF read (design review R9) (`precharge_restore`) | at least 90 | 99.56 | 99.99 | 100 | % of VDD | ff_hot | met | schematic |
+| The plan's budget: CLK rise to WLENR at 50% of VDD, the marked read of the macro (`stage_clk_wlen`) | at most 80 | 9.68 | 23.88 | 166.59 | ns | sf_cold | missed (stretch) | schematic |
+| The plan's budget: WLENR to SENSE, the far-end wordline and the bitline, the marked read of the macro (`stage_wlen_sense`) | at most 550 | 20.83 | 56.11 | 302.24 | ns | ss_cold | met (stretch) | schematic |
+| The plan's budget: SENSE to the slowest user Q bit, capture and level shifter, the marked read of the macro (`stage_sense_q`) | at most 150 | 19.13 | 57.12 | 637.35 | ns | sf_cold | missed (stretch) | schematic |
 
 **column (signoff/column.toml)**
 
 | Row | Limit | Least | Typical (tt) | Greatest | Unit | Worst at | Result | Simulated from |
 |---|---|---|---|---|---|---|---|---|
-| The drawn column alone: its far cell takes the extracted bitline and 48 off ports to half of VDD within the plan's 350 ns sense budget (`column_read`) | at most 350 | 12.125 | 46.498 | 690.38 | ns | fs_cold | missed | extracted layout |
-| The drawn column's bitline precharged at the read's start (`column_precharged`) | at least 98 | 100.31 | 101.07 | 101.07 | % of VDD | fs_cold | met | extracted layout |
+| The drawn column alone: its far cell takes the extracted bitline and 48 off ports to half of VDD within the plan's 350 ns sense budget (`column_read`) | at most 350 | 11.783 | 30.843 | 174.45 | ns | fs_cold | met | extracted layout |
+| The drawn column's bitline precharged at the read's start (`column_precharged`) | at least 98 | 99.912 | 100.36 | 100.36 | % of VDD | fs_cold | met | extracted layout |
 
 <!-- end of the electrical table -->
 
-Four rows miss in that run, each listed with its reason in signoff/pending: read access
-(1124.9 ns at ss_cold against 1000 ns), read energy (2.23 pJ against 2 pJ: 1.70 pJ from VDD,
-0.53 pJ in the level shifters), the bitline swing under mismatch (below), and the drawn
-column's own discharge budget (690 ns at fs_cold against 350 ns; the binding row is read
-access). The stretch rows at the plan's stage budgets (CLK to WLEN 80 ns, WLEN to SENSE 550,
-SENSE to Q 150) miss at the cold corners and gate nothing: at ss_cold the marked read takes
-138.7, 505.9 and 480.3 ns.
+Read access is judged at ss_cold, where the specification sets it; it is longest at sf_cold,
+1029.3 ns in the same run. That figure is the macro bench's access_ns in its sf_cold run, which
+the read_access row does not judge; it is above the 1000 ns that the specification sets at
+ss_cold, so a clock whose high phase is set from that limit loses reads at sf_cold (CLK, in
+Pins).
+
+One row misses in that run, listed with its reason in signoff/pending: read energy, 3.03 pJ at
+tt against 2 pJ (2.45 pJ from VDD, 0.58 pJ in the level shifters). The planted fault no_mp10 is
+not caught (signoff/pending). The stretch rows gate nothing: of the plan's stage budgets, CLK to
+WLEN (80 ns) and SENSE to Q (150 ns) miss at ss_cold, sf_cold and fs_cold (166.6 and 637.4 ns at
+sf_cold), and WLEN to SENSE (550 ns) is met at every corner; at ss_cold the marked read takes
+143.2, 302.2 and 439.9 ns. The model with 128 cells on a bitline reads in 1069.6 ns at ss_cold
+against 1000 ns.
 
 ## Mismatch and crossings
 
-**Bitline swing under mismatch** (row swing_mismatch, signoff/pending; docs/failures.md,
-entry 31). Ten fixed-seed mismatch samples of the read slice at fs_cold, the corner of the
-smallest nominal swing (47.8% of VDD), gave 29.5 to 48.8% of VDD in the clean-clone run of
-55b74b0; five samples fall below the limit of 40%, so the row is missed (26.8 to 51.2%, four
-below, on the read buffer before failures 53 and 54, whose device count changes the draws). Near threshold the read stack's current follows its threshold exponentially, and the
-cell and the timing replica each spread the swing. Four timing replicas in parallel average the
-replica's part; the cell's own part remains. The next attempts are a larger read stack or a
-later SENSE, both paid in read access at ss_cold, which already misses.
+The bitline swing and the hold margin under mismatch below are the present cell's, from the
+clean-clone run of 30a5874, and the macro under mismatch ran on the present latch; the block
+benches' crossings, but for standby, are of the former cell (cells of 8703f45) and were not run
+again on the present one.
+
+**Bitline swing under mismatch** (row swing_mismatch). Ten fixed-seed mismatch samples of the
+read slice at fs_cold gave 54.6 to 71.3% of VDD in the clean-clone run of 30a5874, each above
+the limit of 40%; the nominal swing there is 66.5%, and the least nominal swing of the five
+corners is 64.0% at ff_hot (row bitline_swing, the same run). The read stack of nfet_01v8_lvt
+2/0.8 was sized for this row from its own Monte Carlo (docs/read-port.md).
 
 **Hold margin under mismatch** (row hold_snm). Fifty fixed-seed samples of one cell at 0.55 V,
-tt, 70 C in the same run: mean 135.1 mV, standard deviation 17.2 mV, mean minus three sigma
-83.6 mV against the limit of 60 mV; the smallest sample is 80.8 mV.
+tt, 70 C in the same run: mean 208.6 mV, standard deviation 7.3 mV, mean minus three sigma
+186.8 mV against the limit of 60 mV; the smallest sample is 190.1 mV.
 
 **The macro under mismatch** (docs/macro_mismatch.md, make macro-mismatch; signoff/pending,
 macro_mismatch). Five fixed-seed samples and the nominal devices, the whole macro with its
-controller. At tt (commit c06b9d6, the read buffer before failures 53 and 54) every sample found
-trim code 5 with a clean window and read every bit right. At ss_cold (commit 7d9ec4b, the
-present cells) four samples of five ended the search with CAL_FLAG set, the ones reading right
-only up to code 3, and read 9 to 56 bits wrong; the fifth read one bit wrong; the nominal run
-read all right. The macro does not yet meet its function under mismatch at ss_cold. The trim
-window under mismatch (make window-mismatch) has not been run.
+controller. At ss_cold (commit 67b691d) the nominal devices and samples 1, 4 and 5 read every
+bit right with CAL_FLAG clear (code 6); sample 3 set the flag and read one bit wrong, and
+sample 2 set the flag and read 85 bits wrong. The samples' access was 1022 to 1092 ns where
+measured (1642 ns for sample 3's zero), above the 1000 ns limit, against 890 ns nominal. At
+fs_cold (commit 7ed325c, before the row decoder of docs/failures.md entry 63 and the trim
+replica's move of entry 65) all five samples and the nominal read every bit right. The macro
+does not yet meet its function under mismatch at ss_cold. The trim window under mismatch (make
+window-mismatch) has not been run.
 
-**Crossings** (docs/crossings.md, "Crossings"). Each block's shortest bench was run once, with
-nominal devices, at six crossings outside the five corners: ff at 0.55 V and 70 C with high
-passives, ss at 0.65 V and 0 C with low passives, sf and fs at 0.55 V and 70 C, and ss_cold and
-ff_hot with the opposite passives (make crossings, cells of commit 8703f45, which equal those of
-ce2d03c; the read buffer has changed since, failures 53 and 54, and the crossings were not run
-again). The hold row is judged at tt alone, so the hold bench has no row at the crossings.
-Every other row met except at fs, 0.55 V, 70 C: there the read slice never fires SENSE, so
-no read ends by itself and the timing bench measures nothing, and standby reaches 2.02 uA
-against 0.60 uA at the specification's ff, 0.65 V, 70 C. The timing block's precharge-request
-NAND3 loses to the off-leakage of its pfet_01v8_lvt pull-ups there, so PRE_N never falls
-(docs/failures.md entry 44); by their device figures, the cells' pfet_01v8_lvt pull-ups draw
-most of that standby. That crossing is inside the specification's ranges, so the bitline swing,
-write and function rows fail there. The case stands in signoff/pending (crossing_fs_hot). On the present cell (nfet_01v8 and
-pfet_01v8 latch) only standby was run again at the crossings (commit d15ec6d, docs/crossings.md):
-0.911 uA from VDD and 0.919 uA with VDDD at fs, 0.55 V, 70 C, and 0.254 uA at ff, 0.55 V, 70 C. Elsewhere the smallest swing was
-52.2% of VDD (ff, 0.55 V, 70 C, high passives) and the slowest write 97.7 ns (ss_cold with low
-passives).
+**Crossings** (docs/crossings.md; signoff/pending, crossing_fs_hot). On the present cell only
+standby was run at the six crossings outside the five corners (tools/crossings.py --benches
+standby, commit d15ec6d): from VDD and with the level shifters' VDDD, 0.911 and 0.919 uA at fs,
+0.55 V, 70 C, 0.236 and 0.254 uA at ff, 0.55 V, 70 C with high passives, 0.255 and 0.272 uA at
+ff_hot with high passives, and at most 0.03 uA at the other three. On the present cell the core
+neither reads nor writes at fs, 0.55 V, 70 C: SENSE never fires, every read returns all ones,
+and no write wordline falls. That crossing is inside the specification's ranges, so the bitline
+swing, write and function rows fail there. The case stands in signoff/pending
+(crossing_fs_hot).
+
+This paragraph is of the former cell. Each block's shortest bench was run once, with nominal
+devices, at the six crossings: ff at 0.55 V and 70 C with high passives, ss at
+0.65 V and 0 C with low passives, sf and fs at 0.55 V and 70 C, and ss_cold and ff_hot with the
+opposite passives (make crossings, cells of commit 8703f45, which equal those of ce2d03c). The
+hold row is judged at tt alone, so the hold bench has no row at the crossings. Every other row
+met except at fs, 0.55 V, 70 C: there the read slice never fired SENSE, so no read ended by
+itself and the timing bench measured nothing, and standby reached 2.02 uA, most of it in the
+former cells' pfet_01v8_lvt pull-ups by their device figures. The timing block's
+precharge-request NAND3 loses to the off-leakage of its pfet_01v8_lvt pull-ups there, so PRE_N
+never falls (docs/failures.md entry 44); the timing block's devices are unchanged since.
+Elsewhere the smallest swing was 52.2% of VDD (ff, 0.55 V, 70 C, high passives) and the slowest
+write 97.7 ns (ss_cold with low passives).
 
 ## Plots
 
-The plots are drawn by tools/datasheet_plots.py (`make datasheet-plots`, not part of CI) from
-development runs of `signoff sim` on the cells of commit afddefb, whose circuits equal those of
-ce2d03c (only comments differ), on 2026-12-23. They are schematic-level, with the drawn column
-extracted in the read slice. The read buffer has changed since (docs/failures.md entries 53 and
-54: its register clock's pull-ups and its outputs) and the plots were not drawn again: SENSE,
-the bitline levels, VGND and the hold butterfly come before those parts, while the standby
-plot's 70 C point was 0.602 uA then against 0.570 uA in the sign-off run above. The script
-draws them with KLayout, since matplotlib is not installed on this machine.
+The plots and the SENSE table of this section, and every figure in it, are of the former cell (a
+latch pulled up through pfet_01v8_lvt, read stack 0.6/0.35), from development runs of
+`signoff sim` on the cells of commit afddefb, whose circuits equal those of ce2d03c (only comments
+differ), on 2026-12-23; they do not describe the present macro and were not drawn again on it.
+They are schematic-level, with the drawn column of that cell extracted in the read slice, and
+come before the read buffer's changes of docs/failures.md entries 53 and 54 (its register
+clock's pull-ups and its outputs). tools/datasheet_plots.py draws them (`make datasheet-plots`,
+not part of CI), with KLayout, since matplotlib is not installed on this machine.
 
 **SENSE time against VDD.** `signoff sim signoff/sram.toml swing --corner C --at
 vdd=0.55,0.6,0.65 --samples 0` at each corner, which keeps its own temperature, VDDD and
 passives. SENSE is the read slice's self-timed sense instant after CLK rise; the macro's read
 access adds the read buffers' register clock, Q and the level shifter to it (1124.9 ns in the
-sign-off run above against 617 ns of SENSE at ss_cold). SENSE comes latest at fs_cold, 159 ns after ss_cold at 0.55 V, and
-the specification judges read access at ss_cold alone.
+clean-clone run of 55b74b0 against 617 ns of SENSE at ss_cold). SENSE comes latest at fs_cold,
+159 ns after ss_cold at 0.55 V, and the specification judges read access at ss_cold alone.
 
 ![SENSE time against VDD](plot_sense_vdd.png)
 
@@ -271,12 +285,12 @@ VDD, is at ff and 70 C with VDD at 0.55 V, a crossing that the sign-off does not
 **Bitline levels against the trim code.** A copy of the read slice with the trim code as a
 parameter, codes 1 to 7 at tt (0.6 V, 27 C), which also prints VGND at SENSE. VGND, the source
 of each read buffer's first stage, falls from 279 mV at code 1 to 165, 43, 8.4, 7.4, 0.1 and
-0 mV at code 7. At codes 1 and 2 the zero reads as a one (crosses in the plot); on the whole
-core the window bench found four adjacent good codes at tt on those cells (five in the
-sign-off run above, trim_window). The high bitline
-stays between 595 and 606 mV; the low bitline moves between 197 and 250 mV with the SENSE
-instant (78 to 86 ns after CLK rise) rather than with the code. The read buffer's trip itself was not measured: it would need a
-sweep of RBL against each VGND level.
+0 mV at code 7. At codes 1 and 2 the zero reads as a one (crosses in the plot); on the whole core
+the window bench found four adjacent good codes at tt on those cells (five in the clean-clone
+run of 55b74b0, trim_window). The high bitline stays between 595 and 606 mV; the low bitline
+moves between 197 and 250 mV with the SENSE instant (78 to 86 ns after CLK rise) rather than
+with the code. The read buffer's trip itself was not measured: it would need a sweep of RBL
+against each VGND level.
 
 ![Bitline levels and VGND against trim code](plot_trim_levels.png)
 
@@ -290,9 +304,10 @@ sweep of RBL against each VGND level.
 temp=0,27,70`, at ff and 0.65 V, the specification's standby conditions but for temperature.
 From VDD the macro draws 0.020 uA at 0 C, 0.068 uA at 27 C and 0.602 uA at 70 C; with the level
 shifters' VDDD current, 0.023, 0.071 and 0.607 uA. The 70 C figures equalled the standby rows of
-ce2d03c's sign-off run (0.570 and 0.575 uA in the run above). The current grows about thirtyfold from 0 to 70 C; at 70 C the cells'
-pfet_01v8_lvt pull-ups account for about 0.45 uA by their device figure (cells/bitcell.spice), and at fs,
-0.55 V, 70 C the total reaches 2.02 uA (Crossings, above).
+ce2d03c's sign-off run (0.570 and 0.575 uA in the clean-clone run of 55b74b0, after the read
+buffer's changes). The current grows about thirtyfold from 0 to 70 C; at 70 C the former cells'
+pfet_01v8_lvt pull-ups account for about 0.45 uA by their device figure, and at fs, 0.55 V,
+70 C the total reached 2.02 uA on that cell (Crossings, above).
 
 ![Standby current against temperature](plot_standby_temp.png)
 
