@@ -233,8 +233,8 @@ standby was run at the six crossings outside the five corners (tools/crossings.p
 standby, commit d15ec6d): from VDD and with the level shifters' VDDD, 0.911 and 0.919 uA at fs,
 0.55 V, 70 C, 0.236 and 0.254 uA at ff, 0.55 V, 70 C with high passives, 0.255 and 0.272 uA at
 ff_hot with high passives, and at most 0.03 uA at the other three. On the present cell the core
-neither reads nor writes at fs, 0.55 V, 70 C: SENSE never fires, every read returns all ones,
-and no write wordline falls. That crossing is inside the specification's ranges, so the bitline
+still neither reads nor writes at fs, 0.55 V, 70 C (no run of it is recorded in docs/crossings.md
+yet). That crossing is inside the specification's ranges, so the bitline
 swing, write and function rows fail there. The case stands in signoff/pending
 (crossing_fs_hot).
 
